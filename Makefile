@@ -1,0 +1,38 @@
+# Oshtia build and checks
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all stimulus check test signoff eye clean
+
+all: stimulus
+
+# PRBS7 light pattern, generated and committed
+stimulus: benches/prbs7.inc
+
+benches/prbs7.inc: tools/prbs.tcl
+	tclsh tools/prbs.tcl $@
+
+test:
+	tclsh tests/all.tcl
+
+# every configuration, each run's last line is its verdict
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	  echo "last line of $$config: $$(tail -n 1 build/signoff-$$(basename $$config .toml).log)"; \
+	done; \
+	exit $$status
+
+check: test
+	@mkdir -p build
+	$(MAKE) signoff
+
+# the main job at the typical corner, both input levels
+eye: all
+	signoff sim signoff/oshtia.toml eye --corner tt --at ipp=10e-6,500e-6
+
+clean:
+	rm -rf build

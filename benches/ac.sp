@@ -1,0 +1,45 @@
+oshtia ac: transimpedance, bandwidth and low corner of the chain
+.include ../cells/oshtia_rx.spice
+.include board.inc
+.include supply.inc
+
+* mean light of a 10 uApp signal
+ipd vpd in dc 5u ac 1
+xdut in outp outn iref vdd 0 oshtia_rx
+
+.control
+ac dec 40 10k 5g
+
+* transimpedance of tia and converter
+let zconv = (v(xdut.xcore.c0p) - v(xdut.xcore.c0n))
+let zdb = db(zconv)
+meas ac z50_dbohm find zdb at=50e6
+let zref = z50_dbohm - 3
+meas ac bw_hz when zdb=$&zref fall=last
+let bw_mhz = bw_hz / 1e6
+
+* low corner of the whole chain
+let zall = db(v(outp) - v(outn))
+meas ac zall50 find zall at=50e6
+let zallref = zall50 - 3
+meas ac lf_hz when zall=$&zallref rise=1
+let lf_khz = lf_hz / 1e3
+
+* block gains at 50 MHz
+let ztia = db(v(xdut.xcore.tia_out))
+meas ac tia_dbohm find ztia at=50e6
+let gla = db((v(outp) - v(outn)) / (v(xdut.xcore.c0p) - v(xdut.xcore.c0n)))
+meas ac la_gain_db find gla at=50e6
+let la_gain = 10^(la_gain_db / 20)
+let peak = vecmax(zdb) - z50_dbohm
+let conv_gain = 10^((z50_dbohm - tia_dbohm) / 20)
+
+echo "z50_dbohm = $&z50_dbohm"
+echo "bw_mhz = $&bw_mhz"
+echo "lf_khz = $&lf_khz"
+echo "tia_dbohm = $&tia_dbohm"
+echo "conv_gain = $&conv_gain"
+echo "la_gain = $&la_gain"
+echo "peaking_db = $&peak"
+.endc
+.end

@@ -1,0 +1,25 @@
+oshtia eye: PRBS7 at 500 Mb/s through the whole chain
+.include ../cells/oshtia_rx.spice
+.include board.inc
+.include supply.inc
+.include prbs7.inc
+.param ipp=10u
+
+* light: ipp times the 0 to 1 pattern, mean ipp/2 at the operating point
+xpattern bits 0 prbs7_pattern
+gpd vpd in bits 0 {ipp}
+xdut in outp outn iref vdd 0 oshtia_rx
+
+.control
+save v(outp) v(outn) v(vdd) i(vsup)
+tran 10p 512n 0 10p
+
+let outp = v(outp)
+let outn = v(outn)
+let vsup = v(vdd)
+let isup = -i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata eye.dat outp outn vsup isup
+.endc
+.end

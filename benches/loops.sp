@@ -1,0 +1,110 @@
+oshtia loops: phase margins of the rgc, tia and offset loops by Tian probes
+.include ../cells/oshtia_rx.spice
+.include board.inc
+.include supply.inc
+.param vac_rgc=0 iac_rgc=0 vac_tia=0 iac_tia=0 vac_os=0 iac_os=0 light=5u
+
+ipd vpd in dc {light}
+xdut in outp outn iref in boost gate fb x os_corrp os_corrn corrp corrn vdd 0 oshtia_core
+
+* probes: series source from the driving side, shunt current into it
+vrgc boost gate dc 0 ac {vac_rgc}
+irgc 0 boost dc 0 ac {iac_rgc}
+vtia fb x dc 0 ac {vac_tia}
+itia 0 fb dc 0 ac {iac_tia}
+
+* offset loop is differential, so both lines are driven in antiphase
+vosp os_corrp corrp dc 0 ac {vac_os}
+vosn os_corrn corrn dc 0 ac {vac_os} 180
+iosp 0 os_corrp dc 0 ac {iac_os}
+iosn 0 os_corrn dc 0 ac {iac_os} 180
+
+.control
+let pm_rgc = 360
+let pm_tia = 360
+let pm_os = 360
+
+* mean light of 10 uApp and of 500 uApp
+foreach light 5u 250u
+  alterparam light=$light
+
+  * rgc loop
+  alterparam vac_rgc=1
+  reset
+  ac dec 20 1 20g
+  let v1 = v(boost)
+  let i1 = i(vrgc)
+  set first = $curplot
+  alterparam vac_rgc=0
+  alterparam iac_rgc=1
+  reset
+  ac dec 20 1 20g
+  let t = -1 / (1 - 1 / (2 * ({$first}.i1 * v(boost) - {$first}.v1 * i(vrgc)) + {$first}.v1 + i(vrgc)))
+  let mag = db(t)
+  let ph = 180 * cph(t) / pi
+  meas ac f_rgc when mag=0 fall=last
+  meas ac ph_rgc find ph at=$&f_rgc
+  let pm = 180 + ph_rgc
+  let low = mag[0]
+  echo "rgc loop at $light: dc gain $&low dB, crossing $&f_rgc Hz, margin $&pm deg"
+  if pm < pm_rgc
+    let pm_rgc = pm
+  end
+  alterparam iac_rgc=0
+
+  * tia loop
+  alterparam vac_tia=1
+  reset
+  ac dec 20 1 20g
+  let v1 = v(fb)
+  let i1 = i(vtia)
+  set first = $curplot
+  alterparam vac_tia=0
+  alterparam iac_tia=1
+  reset
+  ac dec 20 1 20g
+  let t = -1 / (1 - 1 / (2 * ({$first}.i1 * v(fb) - {$first}.v1 * i(vtia)) + {$first}.v1 + i(vtia)))
+  let mag = db(t)
+  let ph = 180 * cph(t) / pi
+  meas ac f_tia when mag=0 fall=last
+  meas ac ph_tia find ph at=$&f_tia
+  let pm = 180 + ph_tia
+  let low = mag[0]
+  echo "tia loop at $light: dc gain $&low dB, crossing $&f_tia Hz, margin $&pm deg"
+  if pm < pm_tia
+    let pm_tia = pm
+  end
+  alterparam iac_tia=0
+
+  * offset loop, differential half quantities
+  alterparam vac_os=1
+  reset
+  ac dec 20 1 20g
+  let v1 = (v(os_corrp) - v(os_corrn)) / 2
+  let i1 = (i(vosp) - i(vosn)) / 2
+  set first = $curplot
+  alterparam vac_os=0
+  alterparam iac_os=1
+  reset
+  ac dec 20 1 20g
+  let v2 = (v(os_corrp) - v(os_corrn)) / 2
+  let i2 = (i(vosp) - i(vosn)) / 2
+  let t = -1 / (1 - 1 / (2 * ({$first}.i1 * v2 - {$first}.v1 * i2) + {$first}.v1 + i2))
+  let mag = db(t)
+  let ph = 180 * cph(t) / pi
+  meas ac f_os when mag=0 fall=last
+  meas ac ph_os find ph at=$&f_os
+  let pm = 180 + ph_os
+  let low = mag[0]
+  echo "offset loop at $light: gain at 1 Hz $&low dB, crossing $&f_os Hz, margin $&pm deg"
+  if pm < pm_os
+    let pm_os = pm
+  end
+  alterparam iac_os=0
+end
+
+echo "rgc_pm_deg = $&pm_rgc"
+echo "tia_pm_deg = $&pm_tia"
+echo "offset_pm_deg = $&pm_os"
+.endc
+.end

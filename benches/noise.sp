@@ -1,0 +1,52 @@
+oshtia noise: input-referred noise of the tia and converter
+.include ../cells/oshtia_rx.spice
+.include board.inc
+.include supply.inc
+
+* mean light of a 10 uApp signal
+ipd vpd in dc 5u ac 1
+xdut in outp outn iref vdd 0 oshtia_rx
+
+.control
+ac lin 1 50e6 50e6
+let z50 = mag(v(xdut.xcore.c0p) - v(xdut.xcore.c0n))
+set zplot = $curplot
+
+* no klu here, it breaks .noise
+noise v(xdut.xcore.c0p, xdut.xcore.c0n) ipd dec 20 1k 350meg 1
+
+* converter output noise over the band, referred by the gain at 50 MHz
+setplot noise2
+let z = {$zplot}.z50
+let in_rms_na = 1e9 * onoise_total / z
+echo "in_rms_na = $&in_rms_na"
+
+* shares of the main sources, nA
+let ms_na = 1e9 * onoise_total.m.xdut.xcore.xrgc.xms.msky130_fd_pr__nfet_01v8 / z
+let mp_na = 1e9 * onoise_total.m.xdut.xcore.xrgc.xmp.msky130_fd_pr__pfet_01v8 / z
+let mb_na = 1e9 * onoise_total.m.xdut.xcore.xrgc.xmb.msky130_fd_pr__nfet_01v8 / z
+let rfbody = onoise_total_r.xdut.xcore.xfb.xrf.rbody
+let rfhead = onoise_total_r.xdut.xcore.xfb.xrf.rhead
+let rf_na = 1e9 * sqrt(rfbody^2 + rfhead^2) / z
+echo "ms_na = $&ms_na"
+echo "mp_na = $&mp_na"
+echo "rf_na = $&rf_na"
+echo "mb_na = $&mb_na"
+
+* referred density at single frequencies, pA per root Hz
+setplot noise1
+let dens = 1e12 * onoise_spectrum / {$zplot}.z50
+let d1k = dens[0]
+let d10k = dens[20]
+let d100k = dens[40]
+let d1meg = dens[60]
+let d10meg = dens[80]
+let f10meg = frequency[80]
+echo "density_1k_pa = $&d1k"
+echo "density_10k_pa = $&d10k"
+echo "density_100k_pa = $&d100k"
+echo "density_1meg_pa = $&d1meg"
+echo "density_10meg_pa = $&d10meg"
+echo "check: last density point at $&f10meg Hz"
+.endc
+.end

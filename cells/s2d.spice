@@ -1,0 +1,30 @@
+* s2d: single-ended to differential converter
+.subckt s2d in outp outn corrp corrn nbias vdd vss
+
+* reference low-pass, 0.5 MHz
+xrlp in ref vss sky130_fd_pr__res_high_po w=0.69 l=67.04 $ 32 kOhm
+xclp ref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, low kT/C noise
+
+* split loads
+* The offset loop sinks its correction current at the taps corrp and corrn.
+xra1 vdd corrp vss sky130_fd_pr__res_high_po w=5.73 l=4.0 $ 300 ohm, correction range
+xrb1 corrp outp vss sky130_fd_pr__res_high_po w=2.85 l=9.70 $ 1.25 kOhm, gain 4.5
+xra2 vdd corrn vss sky130_fd_pr__res_high_po w=5.73 l=4.0 $ 300 ohm, correction range
+xrb2 corrn outn vss sky130_fd_pr__res_high_po w=2.85 l=9.70 $ 1.25 kOhm, gain 4.5
+
+* input pair
+xm1 outp in tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 3.5 uA/um, low VGS
+xm2 outn ref tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ matches xm1
+
+* tail, 0.45 mA
+* The tail runs from its own master at about 3 uA/um, so that it stays saturated
+* with the input down to about 0.9 V. A larger, lower-density tail would add
+* headroom but slows the tail node when 250 mVpp overdrives the pair.
+xm3 tail nlow vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ 10 x master
+
+* tail master
+xm4 pmaster nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA, nbias master finger
+xm5 pmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 2.5 uA/um
+xm6 nlow pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 1:1 with xm5
+xm7 nlow nlow vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 50 uA at 3.3 uA/um
+.ends s2d
