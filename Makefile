@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus check test signoff eye clean
+.PHONY: all stimulus stimulus-check check test signoff eye clean
 
 all: stimulus
 
@@ -16,7 +16,8 @@ test:
 	tclsh tests/all.tcl
 
 # every configuration, each run's last line is its verdict
-signoff: all
+signoff:
+	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -24,10 +25,17 @@ signoff: all
 	  cat build/signoff-$$(basename $$config .toml).log; \
 	  echo "last line of $$config: $$(tail -n 1 build/signoff-$$(basename $$config .toml).log)"; \
 	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
 	exit $$status
 
-check: test
+# the committed stimulus must be what its generator writes
+stimulus-check:
 	@mkdir -p build
+	tclsh tools/prbs.tcl build/prbs7.inc
+	cmp build/prbs7.inc benches/prbs7.inc
+
+check: stimulus-check test all
 	$(MAKE) signoff
 
 # the main job at the typical corner, both input levels
