@@ -39,3 +39,42 @@ the input noise moves by under 0.5 % from 5 to 160 um. The booster noise of the
 reference paper's equation (section 3.1, equation 2) assumes a booster at full bandwidth
 and predicts 99 to 136 nA. MB is 20 um, which lies on the flat part, and a wider MB
 lowers the input node and eats MS headroom (83 mV at 160 um, ff_hot).
+
+## Converter, limiting stages and offset loop
+
+**Integrator feedforward.** The signal passing straight through the integrator
+capacitors left a loop gain of about 0.3 from 1 to 200 MHz, so the converter gain
+drooped and the bandwidth fell to 260 MHz at ss_cold. A 13.5 kOhm resistor in series
+with each capacitor, about 1/gm of the integrator pair, fixed it.
+
+**Peaking from the correction pair.** The large correction tails bypass the
+degeneration resistor above a few MHz, so the pair worked at full gm and peaked the
+chain by 10 % near 120 MHz at ss_cold. A 2 pF MIM between the correction gates fixed it.
+
+**Tails out of saturation.** Tails mirrored straight from nbias need about 0.31 V at
+125 C, which left the correction tails 100 mV into triode at ss_hot and the converter
+tail in triode below 1 V of input. The CMFB pair had 30 mV at ss_cold. Local
+low-overdrive tail masters, a wider correction pair, long CMFB devices and wider pfet
+loads fixed these.
+
+**Local master accuracy.** A 1 um sink copied from the 5 um nbias master gave 8.4 uA
+instead of 10 uA, a narrow-width effect, and L = 1 um tails in weak inversion lost 15 to
+30 % to DIBL, which left the correction pair at 0.25 mA at ss_cold. Every copy now uses
+5 um fingers like the master, and the offset loop's tails are at L = 2 um.
+
+**Converter tail too large.** A 500 um by 2 um tail slowed the tail node when 250 mVpp
+overdrives the pair at a low input level, which gave 0.116 UI. A 150 um by 1 um tail gives
+0.066 UI at the cost of some static headroom.
+
+**Limiting gain of 26 at ff_hot.** Loads of 1.19 kOhm, 80 um pairs and 26 fF
+neutralization capacitors bring it to about 50. Neutralization of 40 fF or more peaked
+the response 2.7 times at ss_cold, where the MIM is high.
+
+**Offset loop bandwidth spread, open.** The limiting gain spreads from 50 to 270 over the
+corners, so the offset loop's unity gain moves from 28 to 124 kHz. Start-up at ff_hot is
+38 us nominal and up to 46 us with mismatch, against 50 us. A constant-gm bias for the
+limiting stages would narrow it.
+
+**Low corner measured against the peak.** Measuring the low corner against the largest
+gain picked up the high-frequency peak. The `ac` bench measures it against the gain at
+50 MHz.
