@@ -10,7 +10,8 @@ xdut in outp outn iref vdd 0 oshtia_rx
 set devices = ( xrgc.xm1.msky130_fd_pr__nfet_01v8 xrgc.xmb.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xrgc.xms.msky130_fd_pr__nfet_01v8 xrgc.xmp.msky130_fd_pr__pfet_01v8 )
 set devices = ( $devices xfb.xm2.msky130_fd_pr__nfet_01v8 xfb.xm3.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xfb.xm3s.msky130_fd_pr__pfet_01v8 xfb.xm4.msky130_fd_pr__pfet_01v8 )
+set devices = ( $devices xfb.xm3p.msky130_fd_pr__pfet_01v8 xfb.xm4.msky130_fd_pr__pfet_01v8 )
+set devices = ( $devices xfb.xm3k.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xs2d.xm1.msky130_fd_pr__nfet_01v8 xs2d.xm2.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xs2d.xm3.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xla1.xm1.msky130_fd_pr__nfet_01v8 xla1.xm2.msky130_fd_pr__nfet_01v8 )

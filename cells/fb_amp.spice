@@ -1,34 +1,46 @@
 * fb_amp: shunt-feedback amplifier of the TIA
-* nbias feeds the fixed part of the M3 current, which keeps the loop bandwidth
-* from spreading with R3 and the supply over the corners.
 .subckt fb_amp x fb out nbias vdd vss
 
 * input follower, own p-well
-xm2 vdd x n2 n2 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ near threshold, keeps X low
-xr2 n2 vss vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kOhm, about 220 uA
+xm2 vdd x n2 n2 sky130_fd_pr__nfet_01v8 w=450 l=0.35 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.68 $ 700 uA, L 0.35 for lower noise
+xr2 n2 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kOhm, about 700 uA
 
-* gain stage
-xm3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ near threshold, about 125 uA
-xr3 vdd n3 vss sky130_fd_pr__res_high_po w=0.35 l=29.14 $ 30 kOhm
-* A MOS capacitor rather than MIM sets the dominant pole, because its value does
-* not move with the cap corner and the MIM spread would widen the loop bandwidth spread.
-xcc vdd n3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=7.6 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ dominant pole, 57 deg or more
+* class-AB gain stage
+* The gate of M3P follows n2 through xcac, so M3P pulls n3 up as hard as M3 pulls
+* it down. A fixed pull-up let n3 slew on the compensation capacitor when the light
+* turned off, which made that edge late.
+xm3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ narrow, peak current matched to M3P
+xm3p n3 g3p vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ 4 x master, about 300 uA
+xcac g3p n2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, ten times the M3P gate
+xm3k n3 gk vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 100 uA off M3, keeps X low
 
-* M3 current source
-xm3n g3 nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA copy of nbias
-xm3m g3 g3 s3m vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ master
-xr3m vdd s3m vss sky130_fd_pr__res_high_po w=0.69 l=15.68 $ 7.9 kOhm degeneration
-xm3s n3 g3 s3s vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 2.5 x master
-xr3s vdd s3s vss sky130_fd_pr__res_high_po w=0.69 l=5.6 $ 3.2 kOhm, low noise into n3
-xc3 vdd g3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filters the master noise
+* M3K master
+* M3K runs at 2.5 uA/um from a master of its own, because a copy of nbias at 10 uA/um
+* left it in triode at full light, where n3 is lowest.
+xm3q gk g3 vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=21 ad=15.95 as=15.95 pd=116.38 ps=116.38 $ 1.4 x M3P master, 100 uA
+xm3kd gk gk vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 2.5 uA/um
+
+* M3P bias
+* Keep the g3p time constant (xrb, xcac) below 1 us. When the operating point fails,
+* the 10 us transient that replaces it must still settle g3p.
+xm3n g3 nbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 70 uA copy of nbias
+xm3m g3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.35 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ master
+xrb g3 g3p vss sky130_fd_pr__res_high_po w=0.35 l=54.3 $ 55 kOhm
+
+* dominant pole, zero near the X pole
+xrz n3 nc vss sky130_fd_pr__res_high_po w=5.73 l=0.83 $ 120 Ohm
+* An nfet with its gate on vdd stays inverted at every corner. A pfet from n3 to vdd
+* sits at its threshold at ss_cold, where n3 is highest.
+xcc nc vdd nc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ about 1.2 pF, 57 deg or more
 
 * output follower
-* PMOS so that the output can sit at X, inside the converter window; body at source.
-xm4 vss n3 out out sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ wide, keeps n3 up at full light
+* PMOS so that the output can sit at X, inside the converter window, with its body at
+* the source.
+xm4 vss n3 out out sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 $ wide, keeps M3 saturated at full light
 xr4 vdd out vss sky130_fd_pr__res_high_po w=2.85 l=6.63 $ 900 Ohm pull-up
 
 * feedback
-xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=1 $ 508 Ohm at tt
+xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=0.99 $ 506 Ohm at tt, centered in the transimpedance window
 
 * wire estimates
 cwn2 n2 vss 5f $ wire

@@ -2,8 +2,8 @@
 .subckt offset_loop inp inn corrp corrn nbias vdd vss
 
 * integrator inputs
-xri1 inp sump vss sky130_fd_pr__res_high_po w=0.35 l=2006 $ 2 MOhm
-xri2 inn sumn vss sky130_fd_pr__res_high_po w=0.35 l=2006 $ 2 MOhm
+xri1 inp sump vss sky130_fd_pr__res_high_po w=0.35 l=1003 $ 1 MOhm, sets the loop bandwidth with the 0.15 kOhm converter taps
+xri2 inn sumn vss sky130_fd_pr__res_high_po w=0.35 l=1003 $ 1 MOhm
 
 * floating integrator caps
 * The caps are floating, not grounded, so that only the differential mode

@@ -7,20 +7,26 @@ xclp ref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, low kT/C noise
 
 * split loads
 * The offset loop sinks its correction current at the taps corrp and corrn.
-xra1 vdd corrp vss sky130_fd_pr__res_high_po w=5.73 l=4.0 $ 300 ohm, correction range
-xrb1 corrp outp vss sky130_fd_pr__res_high_po w=2.85 l=9.70 $ 1.25 kOhm, gain 4.5
-xra2 vdd corrn vss sky130_fd_pr__res_high_po w=5.73 l=4.0 $ 300 ohm, correction range
-xrb2 corrn outn vss sky130_fd_pr__res_high_po w=2.85 l=9.70 $ 1.25 kOhm, gain 4.5
+xra1 vdd corrp vss sky130_fd_pr__res_high_po w=5.73 l=4.0 $ two in parallel, 150 ohm, correction range
+xra1b vdd corrp vss sky130_fd_pr__res_high_po w=5.73 l=4.0
+xrb1 corrp outp vss sky130_fd_pr__res_high_po w=2.85 l=9.70 $ two in parallel, 0.63 kOhm, gain 4.5
+xrb1b corrp outp vss sky130_fd_pr__res_high_po w=2.85 l=9.70
+xra2 vdd corrn vss sky130_fd_pr__res_high_po w=5.73 l=4.0 $ as xra1
+xra2b vdd corrn vss sky130_fd_pr__res_high_po w=5.73 l=4.0
+xrb2 corrn outn vss sky130_fd_pr__res_high_po w=2.85 l=9.70 $ as xrb1
+xrb2b corrn outn vss sky130_fd_pr__res_high_po w=2.85 l=9.70
 
 * input pair
-xm1 outp in tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 3.5 uA/um, low VGS
-xm2 outn ref tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ matches xm1
+xm1 outp in tail vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=12 ad=27.84 as=32.48 pd=195.48 ps=228.06 $ 2.3 uA/um, low VGS for tail headroom
+xm2 outn ref tail vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=12 ad=27.84 as=32.48 pd=195.48 ps=228.06 $ matches xm1
 
-* tail, 0.45 mA
+* tail, 0.9 mA
+* The pair runs at twice the current of a plain gain stage, because its input noise
+* voltage divided by the TIA's 0.5 kOhm is a large share of the input noise current.
 * The tail runs from its own master at about 3 uA/um, so that it stays saturated
 * with the input down to about 0.9 V. A larger, lower-density tail would add
 * headroom but slows the tail node when 250 mVpp overdrives the pair.
-xm3 tail nlow vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ 10 x master
+xm3 tail nlow vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ 20 x master
 
 * tail master
 xm4 pmaster nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA, nbias master finger
