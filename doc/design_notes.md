@@ -40,6 +40,49 @@ reference paper's equation (section 3.1, equation 2) assumes a booster at full b
 and predicts 99 to 136 nA. MB is 20 um, which lies on the flat part, and a wider MB
 lowers the input node and eats MS headroom (83 mV at 160 um, ff_hot).
 
+**Light-off edge late by 0.34 UI at 500 uApp.** The first chain read 0.39 to 0.52 UI of
+jitter at 500 uApp. When the light turns off, X falls by about 0.2 V, M3 cuts off and
+n3 must rise by about 0.3 V, and only about 140 uA (the pfet source and R3) pulled it up
+against 0.75 pF, so n3 slewed at 0.19 V/ns. Doubling that pull-up only took the jitter to
+0.26 UI, because the slew relative to the loop bandwidth is set by I/gm. The gain stage
+is now class AB: the gate of a pfet pull-up (M3P) follows n2 through 5 pF. A narrower M3
+with a 100 uA sink beside it balances the peak currents of the two edges, and the
+compensation is a 1.2 pF nfet MOS capacitor with a 120 Ohm zero resistor that cancels
+the X pole. The chain now reads at most 0.07 UI.
+
+**Class-AB stage with low loop gain.** A short-L pfet pull-up dropped the loop DC gain
+to 6.7 through its output conductance. M3P is at L = 0.35 um.
+
+**Pfet compensation capacitor at threshold.** A pfet MOS capacitor from n3 to vdd sat at
+its threshold at ss_cold, where n3 is highest. An nfet with its gate on vdd stays
+inverted at every corner.
+
+**Bias filters too slow.** 1 MOhm filters on the MP and M3P references took 70 to 87 us
+to settle, against the 50 us start-up row. Every bias RC is now 0.6 us or less, with a
+large capacitor and a small resistor, because the noise of such a filter scales as
+1/(R C^2).
+
+**M3 sink in triode at full light.** A copy of nbias at 10 uA per um for the 100 uA sink
+beside M3 read -58 mV of VDS - VDSAT at ss_hot and 500 uA, where n3 is lowest. It now
+runs at 2.5 uA per um from a master of its own (126 mV at tt, 64 mV at ss_hot). The
+quieter alternative, a resistor, would load n3 and cut the loop gain.
+
+**Noise of 413 nA at ff_hot.** After the second TIA cut, the largest shares at ff_hot
+were MP (32 % of the noise power), RF (9 %), MS (7 %), and the converter pair (11 %). The
+converter's input noise voltage is divided by a transimpedance of only 0.45 kOhm, so it
+weighs heavily. The converter now runs at 0.9 mA with twice the pair width and half the
+load resistance, for the same gain and 1/sqrt(2) of the referred noise: 392 nA at
+ff_hot. MP's share cannot drop much without more headroom at ss_cold, where X sits at
+1.49 V and leaves MP 0.22 V.
+
+**Converter tail headroom at ss_hot.** The converter tail kept 41 mV at ss_hot and
+500 uA, where the TIA output is lowest (0.92 V). A wider converter pair (lower VGS) gives
+70 mV.
+
+**Offset loop slower after the converter change.** Halving the converter load halved
+the offset loop gain, so start-up at ff_hot reached 47.6 us. The integrator input
+resistors are halved to 1 MOhm, which restores the loop bandwidth and gives 34 us.
+
 ## Converter, limiting stages and offset loop
 
 **Integrator feedforward.** The signal passing straight through the integrator
