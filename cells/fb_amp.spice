@@ -21,8 +21,8 @@ xm3q gk g3 vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=21 ad=15.95 as=15.95 
 xm3kd gk gk vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 2.5 uA/um
 
 * M3P bias
-* Keep the g3p time constant (xrb, xcac) below 1 us. When the operating point fails,
-* the 10 us transient that replaces it must still settle g3p.
+* Keep the g3p time constant (xrb, xcac) below 1 us, so that g3p settles well inside
+* the start-up limit after a supply ramp.
 xm3n g3 nbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 70 uA copy of nbias
 xm3m g3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.35 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ master
 xrb g3 g3p vss sky130_fd_pr__res_high_po w=0.35 l=54.3 $ 55 kOhm

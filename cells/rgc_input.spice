@@ -18,8 +18,8 @@ xrd sd vss vss sky130_fd_pr__res_high_po w=1.41 l=9.42 $ one unit, 2.4 kOhm
 
 * bias filters
 * The nf and pg filters put the reference noise below the converter's 0.5 MHz corner.
-* Keep both below 1 us. When the operating point fails, the 10 us transient that
-* replaces it must still settle them.
+* Keep both time constants below 1 us, so that they settle well inside the start-up
+* limit after a supply ramp.
 xrn nloc nf vss sky130_fd_pr__res_high_po w=0.35 l=79.4 $ 80 kOhm
 xcn nf vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF
 
