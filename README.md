@@ -19,12 +19,37 @@ cancels the offset of the differential path. It runs from 1.71 to 1.89 V and fro
 
 ## Results
 
-Figures of the last full sign-off run (`signoff run signoff/oshtia.toml`, RUN_PLACEHOLDER).
+Figures of the full sign-off run that `make check` makes (`signoff run signoff/oshtia.toml`), run on this revision on 2026-12-20; its verdict was SIGNOFF OPEN.
 Every figure comes from the transistor schematic with junction areas and estimated wire
 loads. No layout is extracted yet, so the rows that the specification takes with the RGC
 core extracted are shown on the schematic, and the model row has no model yet.
 
-RESULTS_PLACEHOLDER
+| Row | Limit | tt | Worst, at | Status |
+|---|---|---|---|---|
+| Transimpedance of TIA and converter at 50 MHz | at least 60 dBOhm | 67.1 | 64.8, ff_hot | met on the schematic |
+| -3 dB bandwidth with 1 pF | at least 350 MHz (stretch 450) | 678 | 554, ff_hot | met on the schematic, stretch met |
+| Low-frequency corner of the chain | 300 to 1000 kHz | 502 | 374, ss_hot; 670, ff_cold | met |
+| Input noise, 1 kHz to 350 MHz | at most 400 nA (stretch 300) | 329 | 392, ff_hot | met on the schematic, stretch missed |
+| MB width against the sweep's minimum | at most 1.10 | 1.0003 | 1.0011, ss_cold | met |
+| Output swing at 10 uApp, single-ended | at least 250 mVpp | 939 | 443, ff_hot | met |
+| Data-dependent jitter at 10 and 500 uApp | at most 0.2 UI | 0.021, 0.047 | 0.069, ss_hot at 500 uApp | met |
+| Bits wrong at the eye centre, 10 and 500 uApp | 0 | 0 | 0, every corner | met |
+| Supply power at 1.8 V, 27 C | at most 28 mW | 12.6, 12.9 | | met |
+| Residual output offset, 30 samples, 3 sigma | at most 20 mV | -9.8 to 10.1 | | met |
+| TIA loop phase margin | at least 45 deg | 58.2 | 55.4, ss_cold | met |
+| RGC loop phase margin | at least 45 deg | 97.1 | 92.7, ff_cold | met |
+| Offset loop phase margin | at least 45 deg | 89.4 | 88.3, ss_hot | met |
+| Settling after a supply ramp | at most 50 us | 26.6 | 34.2, ff_hot | met |
+| Model bandwidth against the transistors | at most 10 % | | | no model yet, pending |
+| Least VDS - VDSAT, 0 to 500 uA (project row) | at least 50 mV | 126 | 64, ss_hot | met |
+| Offset loop gain at 1 Hz (project row) | at least 5 | 595 | 200, ff_hot | met |
+| res_high_po noise against 4kT/R (project row) | 0.95 to 1.05 | 1.000 | 1.000 | met |
+
+Met on the schematic means that the row is taken with the RGC core extracted in the
+specification and that no layout exists yet. The rows hold at the five corners tt
+(1.8 V, 27 C), ss_cold (1.71 V, -40 C, high R and C), ss_hot (1.71 V, 125 C, high R and
+C), ff_cold (1.89 V, -40 C, low R and C) and ff_hot (1.89 V, 125 C, low R and C), and the
+offset row at tt with 30 fixed-seed mismatch samples.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their best
 figure and reason. `make check` prints that list through the sign-off run.
@@ -37,7 +62,9 @@ figure and reason. `make check` prints that list through the sign-off run.
 | `make check` | runs the Tcl unit tests and `signoff run` on every configuration in `signoff/` |
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
-TIMING_PLACEHOLDER
+One `eye` transient of the whole chain (two pattern periods, 512 ns) takes about 30 s of
+wall time here, and the whole of `.ci/run` about 1.5 minutes on this machine's eight
+cores, most of it in the sign-off run.
 
 The project needs these tools on the machine: `signoff`, the sign-off command, whose
 last line is the verdict (only `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that
@@ -66,7 +93,19 @@ size beside the device. `cells/oshtia_rx.spice` wires them with estimated wire l
 carries most of M3's current, because a current set by R3 alone spread the loop
 bandwidth by 2.4 times over the corners.
 
-OPPOINT_PLACEHOLDER
+Operating points from the `headroom` bench (schematic, volts), dark and at 500 uA of DC
+photocurrent:
+
+| Node | tt, dark | tt, 500 uA | ss_cold, dark | ss_cold, 500 uA | ff_hot, dark | ff_hot, 500 uA |
+|---|---|---|---|---|---|---|
+| input (VGS of MB) | 0.655 | 0.665 | 0.703 | 0.715 | 0.583 | 0.596 |
+| gate of M1 | 1.401 | 1.333 | 1.497 | 1.437 | 1.272 | 1.192 |
+| X | 1.362 | 1.375 | 1.477 | 1.490 | 1.225 | 1.237 |
+| TIA output | 1.289 | 1.049 | 1.425 | 1.160 | 1.136 | 0.922 |
+| converter output | 1.410 | 1.418 | 1.302 | 1.311 | 1.520 | 1.528 |
+
+X is highest at ss_cold, where it leaves MP 0.22 V of the 1.71 V supply. The least
+VDS - VDSAT there is MP's, 67 mV.
 
 ## Benches
 
