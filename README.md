@@ -62,9 +62,9 @@ figure and reason. `make check` prints that list through the sign-off run.
 | `make check` | runs the Tcl unit tests and `signoff run` on every configuration in `signoff/` |
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
-One `eye` transient of the whole chain (two pattern periods, 512 ns) takes about 30 s of
-wall time here, and the whole of `.ci/run` about 1.5 minutes on this machine's eight
-cores, most of it in the sign-off run.
+One `eye` transient of the whole chain (two pattern periods, 512 ns) took 32 s of wall
+time here, and the whole of `.ci/run` from a fresh clone took 68 s on this machine's
+eight cores, 64 s of it in the sign-off run.
 
 The project needs these tools on the machine: `signoff`, the sign-off command, whose
 last line is the verdict (only `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that
