@@ -82,16 +82,17 @@ size beside the device. `cells/oshtia_rx.spice` wires them with estimated wire l
 |---|---|---|
 | `bias` | nfet and pfet mirror masters fed by the 50 uA bench reference | `iref nbias pbias vdd vss` |
 | `rgc_input` | common-gate M1, booster MB with load RB, M1 bias sink MS, X load MP, filtered local masters | `in sense x boost gate nbias pbias vdd vss` |
-| `fb_amp` | follower M2, common source M3 with load R3 and a fixed pfet source, pfet follower M4, feedback RF | `x fb out nbias vdd vss` |
+| `fb_amp` | follower M2, class-AB gain stage (M3 with the pfet pull-up M3P whose gate follows M2 through 5 pF), MOS-capacitor compensation, pfet follower M4, feedback RF | `x fb out nbias vdd vss` |
 | `s2d` | nfet pair, second input through a 0.5 MHz RC low-pass, split resistive loads | `in outp outn corrp corrn nbias vdd vss` |
 | `la_stage` | resistively loaded nfet pair with neutralization (three instances) | `inp inn outp outn nbias vdd vss` |
 | `offset_loop` | RC integrator with floating capacitors around a small amplifier, correction pair into the converter loads | `inp inn corrp corrn nbias vdd vss` |
 | `oshtia_core` | every block, with the three loop breaks as ports | `in outp outn iref sense boost gate fb x os_corrp os_corrn corrp corrn vdd vss` |
 | `oshtia_rx` | the channel, loops closed | `in outp outn iref vdd vss` |
 
-`fb_amp` has an `nbias` port beyond the plan's list. It feeds the fixed pfet source that
-carries most of M3's current, because a current set by R3 alone spread the loop
-bandwidth by 2.4 times over the corners.
+`fb_amp` has an `nbias` port beyond the plan's list. The gain stage needs bias currents
+that do not move with the resistor corner: the quiescent current of M3P and the 100 uA
+sink beside M3 are mirrored from it. A first cut with M3's current set by a resistor
+spread the loop bandwidth by 2.4 times over the corners.
 
 Operating points from the `headroom` bench (schematic, volts), dark and at 500 uA of DC
 photocurrent:
