@@ -19,7 +19,7 @@ cancels the offset of the differential path. It runs from 1.71 to 1.89 V and fro
 
 ## Results
 
-Figures of the full sign-off run that `make check` makes (`signoff run signoff/oshtia.toml`), run on this revision on 2026-12-20; its verdict was SIGNOFF OPEN.
+Figures of the full sign-off run that `make check` makes (`signoff run signoff/oshtia.toml`), run from a fresh clone on 2026-12-20; its verdict was SIGNOFF OPEN.
 Every figure comes from the transistor schematic with junction areas and estimated wire
 loads. No layout is extracted yet, so the rows that the specification takes with the RGC
 core extracted are shown on the schematic, and the model row has no model yet.
