@@ -7,19 +7,8 @@ ipd vpd in dc 0
 xdut in outp outn iref vdd 0 oshtia_rx
 
 .control
-set devices = ( xrgc.xm1.msky130_fd_pr__nfet_01v8 xrgc.xmb.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xrgc.xms.msky130_fd_pr__nfet_01v8 xrgc.xmp.msky130_fd_pr__pfet_01v8 )
-set devices = ( $devices xfb.xm2.msky130_fd_pr__nfet_01v8 xfb.xm3.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xfb.xm3p.msky130_fd_pr__pfet_01v8 xfb.xm4.msky130_fd_pr__pfet_01v8 )
-set devices = ( $devices xfb.xm3k.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xs2d.xm1.msky130_fd_pr__nfet_01v8 xs2d.xm2.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xs2d.xm3.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xla1.xm1.msky130_fd_pr__nfet_01v8 xla1.xm2.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xla1.xm3.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xla2.xm1.msky130_fd_pr__nfet_01v8 xla2.xm2.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xla2.xm3.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xla3.xm1.msky130_fd_pr__nfet_01v8 xla3.xm2.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xla3.xm3.msky130_fd_pr__nfet_01v8 )
+* every finger of the signal path, found by its terminals in tools/headroom.tcl
+.include headroom_devices.inc
 
 save v(in) v(xdut.gate) v(xdut.x) v(xdut.xcore.tia_out) v(xdut.xcore.c0p)
 foreach device $devices
@@ -29,10 +18,11 @@ end
 * dc photocurrent 0 to 500 uA
 dc ipd 0 500u 125u
 
-* vds and vdsat come as magnitudes for both device types
+* vdsat comes as a magnitude for both device types, and so does vds unless
+* an extraction swapped drain and source, which makes it negative
 let margin = 10
 foreach device $devices
-  let each = @m.xdut.xcore.{$device}[vds] - @m.xdut.xcore.{$device}[vdsat]
+  let each = abs(@m.xdut.xcore.{$device}[vds]) - @m.xdut.xcore.{$device}[vdsat]
   let least = vecmin(each)
   let least_mv = 1000 * least
   echo "$device: $&least_mv mV"

@@ -21,17 +21,9 @@ let z = {$zplot}.z50
 let in_rms_na = 1e9 * onoise_total / z
 echo "in_rms_na = $&in_rms_na"
 
-* shares of the main sources, nA
-let ms_na = 1e9 * onoise_total.m.xdut.xcore.xrgc.xms.msky130_fd_pr__nfet_01v8 / z
-let mp_na = 1e9 * onoise_total.m.xdut.xcore.xrgc.xmp.msky130_fd_pr__pfet_01v8 / z
-let mb_na = 1e9 * onoise_total.m.xdut.xcore.xrgc.xmb.msky130_fd_pr__nfet_01v8 / z
-let rfbody = onoise_total_r.xdut.xcore.xfb.xrf.rbody
-let rfhead = onoise_total_r.xdut.xcore.xfb.xrf.rhead
-let rf_na = 1e9 * sqrt(rfbody^2 + rfhead^2) / z
-echo "ms_na = $&ms_na"
-echo "mp_na = $&mp_na"
-echo "rf_na = $&rf_na"
-echo "mb_na = $&mb_na"
+* every source with the gain, for the shares in tools/noise.tcl
+set filetype = ascii
+write noise_sources.raw all
 
 * referred density at single frequencies, pA per root Hz
 setplot noise1
