@@ -119,12 +119,12 @@ the mean photocurrent.
 | Bench | Analysis | Figures |
 |---|---|---|
 | `ac` | AC of the whole chain at 5 uA | `z50_dbohm`, `bw_mhz` (TIA and converter), `lf_khz` (whole chain), `tia_dbohm`, `conv_gain`, `la_gain` |
-| `noise` | .noise at the converter output | `in_rms_na`, the shares of MS, MP, RF and MB, and the referred density at 1 kHz to 10 MHz |
+| `noise` | .noise at the converter output, then `tools/noise.tcl` | `in_rms_na`, the shares of MS, MP, RF and MB, the referred density at 1 kHz to 10 MHz, and the ten largest devices |
 | `eye` | PRBS7 at 500 Mb/s, 100 ps edges, two pattern periods, `ipp` of 10 and 500 uA | `errors`, `height_mv`, `swing_mvpp`, `ddj_ui`, `power_mw` from `tools/eye.tcl` |
 | `offset` | operating point, dark, 30 mismatch samples | `vos_mv`, `conv_offset_mv`, `loop_gain` |
 | `loops` | Tian probes at the three loop breaks, at 5 and 250 uA | `rgc_pm_deg`, `tia_pm_deg`, `offset_pm_deg` |
 | `startup` | 10 us supply ramp from zero, dark, 300 us | `settle_us` |
-| `headroom` | DC sweep of the photocurrent from 0 to 500 uA | `margin_mv`, least VDS - VDSAT of the signal path |
+| `headroom` | command bench `tools/headroom.tcl`, DC sweep of the photocurrent from 0 to 500 uA | `margin_mv`, least VDS - VDSAT of the signal path |
 | `mb_sweep` | command bench `tools/mb_sweep.tcl`, .noise at nine MB widths | `noise_ratio` |
 | `res_noise` | a lone res_high_po against a plain resistor in .noise | `noise_ratio` |
 
@@ -135,13 +135,66 @@ peak-to-peak spread of the zero crossings against the bit grid. `mb_sweep` finds
 terminals (drain `boost`, gate `sense`, source `vss`), so it also serves an extracted
 netlist.
 
+The noise ranking is printed beside the figures and is not judged. Each line gives one
+device with all its noise sources summed in power (both halves of a poly resistor, every
+source of a MOS), referred like `in_rms_na`, and its share of the total power, for
+example `rank 1: xrgc.xmp 223.4 nA (32.4 %)` at ff_hot. Devices are named by their
+instance path below the core, as the netlist calls them, so an extracted device shows up
+as `xrgc.x23`, one line for each finger. The script stops when the devices do not add up
+to the total noise within 1 %.
+
+### Devices by their terminals
+
+An extracted netlist keeps the cell's name and ports but is flat, numbers its devices
+afresh (X0, X1, ...), can split a device into several finger instances and can swap the
+drain and source of a MOS. The benches that need single devices, `noise` for its shares
+and `headroom` for the signal path, therefore find them by the nets on their terminals
+with `tools/terminals.tcl` and take every instance that matches. `noise` reads the cells
+that signoff writes beside its deck (`cells.spice`) in its post script. `headroom` is a
+command bench, because its deck has to name the devices before it runs.
+`tools/headroom.tcl` writes the finger list into the run folder as
+`headroom_devices.inc` and runs `benches/headroom.sp` on the sign-off cells in place of
+the schematic ones. A device that is not found stops the run with its signature, for
+example `noise: MS (nfet, drain in, gate nf, source sms) not found in rgc_input`.
+
+| Cell | Device | Type | Drain | Gate | Source | Body |
+|---|---|---|---|---|---|---|
+| `rgc_input` | M1 | nfet | `x` | `gate` | `in` | `in` |
+| `rgc_input` | MB | nfet | `boost` | `sense` | `vss` | any |
+| `rgc_input` | MS | nfet | `in` | `nf` | `sms` | any |
+| `rgc_input` | MP | pfet | `x` | `pg` | `vdd` | any |
+| `fb_amp` | M2 | nfet | `vdd` | `x` | `n2` | `n2` |
+| `fb_amp` | M3 | nfet | `n3` | `n2` | `vss` | any |
+| `fb_amp` | M3P | pfet | `n3` | `g3p` | `vdd` | any |
+| `fb_amp` | M4 | pfet | `vss` | `n3` | `out` | `out` |
+| `fb_amp` | M3K | nfet | `n3` | `gk` | `vss` | any |
+| `fb_amp` | RF | res_high_po | ends `out` and `fb` | | | |
+| `s2d` | M1 | nfet | `outp` | `in` | `tail` | any |
+| `s2d` | M2 | nfet | `outn` | `ref` | `tail` | any |
+| `s2d` | M3 | nfet | `tail` | `nlow` | `vss` | any |
+| `la_stage` | M1 | nfet | `outn` | `inp` | `tail` | any |
+| `la_stage` | M2 | nfet | `outp` | `inn` | `tail` | any |
+| `la_stage` | M3 | nfet | `tail` | `nbias` | `vss` | any |
+
+Drain and source may come either way round, and so may the ends of RF. The body is
+checked only where the device sits in a well of its own, because an extraction can name
+the substrate otherwise (`VSUBS`). A layout must label these internal nets, which the
+signatures need beside the ports:
+
+| Cell | Internal nets |
+|---|---|
+| `rgc_input` | `nf`, `sms`, `pg` |
+| `fb_amp` | `n2`, `n3`, `g3p`, `gk` |
+| `s2d` | `tail`, `ref`, `nlow` |
+| `la_stage` | `tail` |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, and the parent |
 | `benches/` | ngspice decks, board includes, the generated PRBS7 stimulus |
-| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep |
+| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the noise ranking, the headroom bench |
 | `tests/` | tcltest suites (`tests/all.tcl`), their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `doc/` | design review, design notes |
