@@ -5,7 +5,10 @@ oshtia ac: transimpedance, bandwidth and low corner of the chain
 
 * mean light of a 10 uApp signal
 ipd vpd in dc 5u ac 1
-xdut in outp outn iref vdd 0 oshtia_rx
+
+* current meter between the board and the receiver pin, for the input impedance
+vrin in pin dc 0
+xdut pin outp outn iref vdd 0 oshtia_rx
 
 .control
 ac dec 40 10k 5g
@@ -34,6 +37,12 @@ let la_gain = 10^(la_gain_db / 20)
 let peak = vecmax(zdb) - z50_dbohm
 let conv_gain = 10^((z50_dbohm - tia_dbohm) / 20)
 
+* input impedance of the receiver alone, without the photodiode
+let rin = mag(v(pin) / i(vrin))
+meas ac rin_1m_ohm find rin at=1e6
+meas ac rin_50m_ohm find rin at=50e6
+meas ac rin_350m_ohm find rin at=350e6
+
 echo "z50_dbohm = $&z50_dbohm"
 echo "bw_mhz = $&bw_mhz"
 echo "lf_khz = $&lf_khz"
@@ -41,5 +50,8 @@ echo "tia_dbohm = $&tia_dbohm"
 echo "conv_gain = $&conv_gain"
 echo "la_gain = $&la_gain"
 echo "peaking_db = $&peak"
+echo "rin_1m_ohm = $&rin_1m_ohm"
+echo "rin_50m_ohm = $&rin_50m_ohm"
+echo "rin_350m_ohm = $&rin_350m_ohm"
 .endc
 .end
