@@ -1,16 +1,24 @@
 # MB width sweep: input noise of the tia and converter against the booster width
 
 namespace eval mb {
-    variable scales {0.25 0.35 0.5 0.7 1.0 1.4 2.0 2.8 4.0}
+    # The narrow end is the kit's least finger width (0.42 um) at MB's four fingers.
+    variable scales {0.09 0.125 0.18 0.25 0.35 0.5 0.7 1.0 1.4 2.0 2.8 4.0 5.6 8.0 16.0 32.0 64.0}
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # board photodiode, wire loads on the input (cw_in, cwi) and on M1's gate (cwg)
+    variable photodiode 1e-12
+    variable input_wires 35e-15
+    variable gate_wires 5e-15
+
+    variable fet_params {gm gds id vds vdsat cgg cgs cgd cgb cgso cgdo capbd}
 }
 
-# Every device of rgc_input with drain boost, gate sense and source vss is MB,
-# so that the search holds for an extracted netlist with its fingers apart.
-proc mb::find {netlist} {
+# Lines of rgc_input whose first terminals and model match the glob patterns
+proc mb::search {netlist terminals model} {
     set inside 0
     set found {}
     set index 0
+    set count [llength $terminals]
     foreach line [split $netlist \n] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt"} {
@@ -18,16 +26,67 @@ proc mb::find {netlist} {
         } elseif {[string match .ends* [lindex $words 0]]} {
             set inside 0
         } elseif {$inside && [string match x* [lindex $words 0]]
-                && [lrange $words 1 3] eq {boost sense vss}
-                && [string match *nfet* [lindex $words 5]]} {
-            lappend found $index
+                && [llength $words] > $count + 1
+                && [string match $model [lindex $words $count+1]]} {
+            set matched 1
+            foreach pattern $terminals word [lrange $words 1 $count] {
+                if {![string match $pattern $word]} {
+                    set matched 0
+                }
+            }
+            if {$matched} {
+                lappend found $index
+            }
         }
         incr index
     }
+    return $found
+}
+
+# Every device of rgc_input with drain boost, gate sense and source vss is MB,
+# so that the search holds for an extracted netlist with its fingers apart.
+proc mb::find {netlist} {
+    set found [search $netlist {boost sense vss *} *nfet*]
     if {[llength $found] == 0} {
         error "mb_sweep: no device with drain boost, gate sense and source vss in rgc_input"
     }
     return $found
+}
+
+# Instance names and models of the devices that the noise model reads
+proc mb::probes {netlist} {
+    set lines [split $netlist \n]
+    set roles [dict create \
+        mb {{boost sense vss *} *nfet*} \
+        m1 {{x gate in *} *nfet*} \
+        ms {{in * * *} *nfet*} \
+        cb {{boost vss} *cap_mim*}]
+    set probes {}
+    dict for {role pattern} $roles {
+        set found [search $netlist {*}$pattern]
+        if {[llength $found] == 0} {
+            error "mb_sweep: no $role device ([join [lindex $pattern 0]]) in rgc_input"
+        }
+        foreach index $found {
+            set words [regexp -all -inline {\S+} [string tolower [lindex $lines $index]]]
+            set model [lindex $words [llength [lindex $pattern 0]]+1]
+            dict lappend probes $role [list [lindex $words 0] $model]
+        }
+    }
+    return $probes
+}
+
+# Total MB width in um
+proc mb::width {netlist} {
+    set lines [split $netlist \n]
+    set total 0.0
+    foreach index [find $netlist] {
+        if {![regexp -nocase {\sw=([-+0-9.eE]+)(\s|$)} [lindex $lines $index] -> value]} {
+            error "mb_sweep: MB line without a width: [lindex $lines $index]"
+        }
+        set total [expr {$total + $value}]
+    }
+    return $total
 }
 
 # Width and junction sizes scale together; perimeters are scaled as well,
@@ -57,6 +116,20 @@ proc mb::ratio {noise} {
     return [expr {$chosen / $least}]
 }
 
+# Key of the smallest value
+proc mb::least {values} {
+    set best {}
+    dict for {key value} $values {
+        if {$best eq "" || $value < [dict get $values $best]} {
+            set best $key
+        }
+    }
+    if {$best eq ""} {
+        error "mb_sweep: nothing to pick the least from"
+    }
+    return $best
+}
+
 # The parent's wiring without its includes, which the netlist replaces
 proc mb::parent {} {
     variable root
@@ -72,10 +145,52 @@ proc mb::parent {} {
     return [join $kept \n]
 }
 
-proc mb::deck {header netlist} {
+# Operating point lines, "op ROLE NAME PARAM = VALUE"
+proc mb::probe_lines {probes} {
+    variable fet_params
+    set lines {}
+    dict for {role devices} $probes {
+        foreach device $devices {
+            lassign $device name model
+            if {$role eq "cb"} {
+                # the kit's MIM is a subcircuit around one capacitor, c1
+                set params {capacitance}
+                set path "@c.xdut.xcore.xrgc.$name.c1"
+            } else {
+                set params $fet_params
+                set path "@m.xdut.xcore.xrgc.$name.m$model"
+            }
+            foreach param $params {
+                lappend lines "let probe = $path\[$param\]" \
+                    "echo \"op $role $name $param = \$&probe\""
+            }
+        }
+    }
+    lappend lines \
+        "let probe = v(in)" "echo \"op node v in = \$&probe\"" \
+        "let probe = v(xdut.gate)" "echo \"op node v boost = \$&probe\"" \
+        "let probe = v(vdd)" "echo \"op node v vdd = \$&probe\""
+    return $lines
+}
+
+proc mb::deck {header netlist shape} {
     variable root
     set board [file join $root benches board.inc]
     set supply [file join $root benches supply.inc]
+    set probes [probes $netlist]
+
+    # MB's own share of the noise, every finger, and its channel and flicker parts
+    set shares {}
+    foreach part {{} .id .1overf} {
+        set terms {}
+        foreach device [dict get $probes mb] {
+            lassign $device name model
+            lappend terms "onoise_total.m.xdut.xcore.xrgc.$name.m$model$part^2"
+        }
+        lappend shares [join $terms " + "]
+    }
+    lassign $shares share thermal flicker
+
     return [join [list \
         "mb sweep point" \
         ".include $header" \
@@ -86,14 +201,185 @@ proc mb::deck {header netlist} {
         "ipd vpd in dc 5u ac 1" \
         "xdut in outp outn iref vdd 0 oshtia_rx" \
         ".control" \
+        "op" \
+        {*}[probe_lines $probes] \
         "ac lin 1 50e6 50e6" \
+        "set zplot = \$curplot" \
         "let z50 = mag(v(xdut.xcore.c0p) - v(xdut.xcore.c0n))" \
-        "noise v(xdut.xcore.c0p, xdut.xcore.c0n) ipd dec 20 1k 350meg" \
-        "setplot noise2" \
-        "let in_na = 1e9 * onoise_total / ac1.z50" \
+        "ac dec 20 1k 350meg" \
+        "let shape = mag(v(xdut.xcore.c0p) - v(xdut.xcore.c0n)) / {\$zplot}.z50" \
+        "wrdata $shape shape" \
+        "noise v(xdut.xcore.c0p, xdut.xcore.c0n) ipd dec 20 1k 350meg 1" \
+        "let in_na = 1e9 * onoise_total / {\$zplot}.z50" \
         "echo \"in_na = \$&in_na\"" \
+        "let mb_na = 1e9 * sqrt($share) / {\$zplot}.z50" \
+        "echo \"mb_na = \$&mb_na\"" \
+        "let mb_thermal_na = 1e9 * sqrt($thermal) / {\$zplot}.z50" \
+        "echo \"mb_thermal_na = \$&mb_thermal_na\"" \
+        "let mb_flicker_na = 1e9 * sqrt($flicker) / {\$zplot}.z50" \
+        "echo \"mb_flicker_na = \$&mb_flicker_na\"" \
         ".endc" \
         ".end"] \n]
+}
+
+proc mb::is_number {text} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
+}
+
+# Operating point of every probe from a run's log
+proc mb::read_op {log probes} {
+    variable fet_params
+    set op {}
+    foreach {- role name param value} [regexp -all -inline -line \
+            {^op (\S+) (\S+) (\S+) = (\S*)\s*$} $log] {
+        if {![is_number $value]} {
+            error "mb_sweep: op $role $name $param is '$value', not a number"
+        }
+        dict set op $role $name $param $value
+    }
+    dict for {role devices} $probes {
+        set params [expr {$role eq "cb" ? {capacitance} : $fet_params}]
+        foreach device $devices {
+            foreach param $params {
+                if {![dict exists $op $role [lindex $device 0] $param]} {
+                    error "mb_sweep: no op $role [lindex $device 0] $param in the log"
+                }
+            }
+        }
+    }
+    foreach node {in boost vdd} {
+        if {![dict exists $op node v $node]} {
+            error "mb_sweep: no op node v $node in the log"
+        }
+    }
+    return $op
+}
+
+# Gain of the chain against frequency, relative to 50 MHz, from wrdata
+proc mb::read_shape {path} {
+    if {![file isfile $path]} {
+        error "mb_sweep: $path: no such file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set shape {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "mb_sweep: $path line $number: 2 values expected, found [llength $fields]"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "mb_sweep: $path line $number: '$field' is not a number"
+            }
+        }
+        lassign $fields frequency gain
+        if {[llength $shape] && $frequency <= [lindex $shape end-1]} {
+            error "mb_sweep: $path line $number: frequency $frequency does not increase"
+        }
+        lappend shape [expr {double($frequency)}] [expr {double($gain)}]
+    }
+    if {[llength $shape] < 4} {
+        error "mb_sweep: $path: fewer than two rows"
+    }
+    return $shape
+}
+
+# Sum of an expression of the op parameters over a role's devices
+proc mb::total {op role expression} {
+    set sum 0.0
+    dict for {name params} [dict get $op $role] {
+        dict with params {}
+        set sum [expr {$sum + [expr $expression]}]
+    }
+    return $sum
+}
+
+# Small-signal booster and input node from the operating point, SI units
+proc mb::booster {op kelvin} {
+    variable photodiode
+    variable input_wires
+    variable gate_wires
+
+    set gm [total $op mb {$gm}]
+    set id [total $op mb {$id}]
+    if {$id <= 0 || $gm <= 0} {
+        error "mb_sweep: MB carries no current"
+    }
+    set rb [expr {([dict get $op node v vdd] - [dict get $op node v boost]) / $id}]
+    if {$rb <= 0} {
+        error "mb_sweep: booster load of $rb Ohm"
+    }
+
+    # M1's body is its source, so its gate to body capacitance also ends on the input
+    set input [expr {$photodiode + $input_wires
+        + [total $op mb {$cgg + $cgso + $cgdo}]
+        + [total $op m1 {abs($cgs) + abs($cgb) + $cgso}]
+        + [total $op ms {abs($cgd) + $cgdo + $capbd}]}]
+    set load [expr {$gate_wires + [total $op cb {$capacitance}]
+        + [total $op m1 {$cgg + $cgso + $cgdo}]
+        + [total $op mb {abs($cgd) + $cgdo + $capbd}]}]
+
+    return [dict create kelvin $kelvin gm $gm id $id rb $rb \
+        g [expr {1.0 / $rb + [total $op mb {$gds}]}] \
+        cb $load ctot $input sink [total $op ms {$gds}]]
+}
+
+# MB's channel noise referred to the input, A^2/Hz. The booster gain
+# A = gmB / (g + j w CB) sets how much of it reaches M1's gate against the
+# input admittance. The full-bandwidth booster is the same with CB = 0.
+proc mb::density {booster frequency full} {
+    set boltzmann 1.380649e-23
+    dict with booster {}
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set load [expr {$full ? 0.0 : $cb}]
+    set follow [expr {$gm ** 2 / (($gm + $g) ** 2 + ($omega * $load) ** 2)}]
+    set admittance [expr {$sink ** 2 + ($omega * $ctot) ** 2}]
+    return [expr {8 * $boltzmann * $kelvin / (3 * $gm) * $admittance * $follow}]
+}
+
+# Integrated over the shape's frequencies and referred like in_rms_na, nA
+proc mb::referred {booster shape full} {
+    set sum 0.0
+    set previous {}
+    foreach {frequency gain} $shape {
+        set power [expr {[density $booster $frequency $full] * $gain ** 2}]
+        if {$previous ne ""} {
+            lassign $previous last_frequency last_power
+            set sum [expr {$sum + ($power + $last_power) / 2 * ($frequency - $last_frequency)}]
+        }
+        set previous [list $frequency $power]
+    }
+    return [expr {1e9 * sqrt($sum)}]
+}
+
+# Least VDS - VDSAT over a role's fingers, mV
+proc mb::margin {op role} {
+    set least {}
+    dict for {name p} [dict get $op $role] {
+        set each [expr {1000 * ([dict get $p vds] - [dict get $p vdsat])}]
+        if {$least eq "" || $each < $least} {
+            set least $each
+        }
+    }
+    return $least
+}
+
+# Devices of the stage with VDS below VDSAT
+proc mb::triode {op} {
+    set found {}
+    foreach role {ms m1 mb} {
+        if {[margin $op $role] < 0} {
+            lappend found [string toupper $role]
+        }
+    }
+    return $found
 }
 
 proc mb::simulate {deck path} {
@@ -103,22 +389,29 @@ proc mb::simulate {deck path} {
     if {[catch {exec ngspice -b [file tail $path] 2>@1} log]} {
         error "mb_sweep: ngspice failed on $path:\n$log"
     }
-    if {![regexp -line {^in_na = ([-+0-9.eE]+)\s*$} $log -> value]} {
-        error "mb_sweep: no noise figure from $path:\n$log"
+    set result {}
+    foreach name {in_na mb_na mb_thermal_na mb_flicker_na} {
+        if {![regexp -line "^$name = (\\S+)\\s*\$" $log -> value] || ![is_number $value]} {
+            error "mb_sweep: no $name figure from $path:\n$log"
+        }
+        dict set result $name $value
     }
-    return $value
+    dict set result log $log
+    return $result
 }
 
 proc mb::main {} {
     variable scales
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
         if {![info exists ::env($name)]} {
             error "mb_sweep: $name is not set"
         }
     }
+    set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
     set channel [open $::env(SIGNOFF_NETLIST)]
     set netlist [read $channel]
     close $channel
+    set probes [probes $netlist]
 
     # the kit's reading options, one thread a run
     cd $::env(SIGNOFF_DIR)
@@ -127,12 +420,39 @@ proc mb::main {} {
     close $channel
 
     set noise {}
+    set full {}
+    set built {}
     foreach scale $scales {
-        set path [file join $::env(SIGNOFF_DIR) mb_[format %.2f $scale].sp]
-        set deck [deck $::env(SIGNOFF_HEADER) [scale $netlist $scale]]
-        dict set noise $scale [simulate $deck $path]
-        puts [format "MB width x%.2f: %.1f nA" $scale [dict get $noise $scale]]
+        set tag [format %.4g $scale]
+        set path [file join $::env(SIGNOFF_DIR) mb_$tag.sp]
+        set shape_path [file join $::env(SIGNOFF_DIR) shape_$tag.dat]
+        file delete $shape_path
+        set scaled [scale $netlist $scale]
+        set result [simulate [deck $::env(SIGNOFF_HEADER) $scaled shape_$tag.dat] $path]
+        set op [read_op [dict get $result log] $probes]
+        set booster [booster $op $kelvin]
+        set shape [read_shape $shape_path]
+        set width [width $scaled]
+
+        dict set noise $scale [dict get $result in_na]
+        dict set full $width [referred $booster $shape 1]
+        dict set built $width [referred $booster $shape 0]
+        set line [format "MB %.1f um: %.1f nA; MB %.1f nA (channel %.1f, flicker %.1f);\
+                equation %.1f as built, %.1f at full bandwidth;\
+                gmB %.3f mS at %.1f uA, input %.3f V; VDS - VDSAT MS %.0f, M1 %.0f, MB %.0f mV" \
+            $width [dict get $result in_na] [dict get $result mb_na] \
+            [dict get $result mb_thermal_na] [dict get $result mb_flicker_na] \
+            [dict get $built $width] [dict get $full $width] \
+            [expr {1e3 * [dict get $booster gm]}] [expr {1e6 * [dict get $booster id]}] \
+            [dict get $op node v in] [margin $op ms] [margin $op m1] [margin $op mb]]
+        foreach device [triode $op] {
+            append line "; $device in triode"
+        }
+        puts $line
     }
+
+    puts [format "optimum_as_built_um = %.4g" [least $built]]
+    puts [format "optimum_full_bandwidth_um = %.4g" [least $full]]
     puts [format "noise_ratio = %.4f" [ratio $noise]]
 }
 
