@@ -64,7 +64,7 @@ test mb-width {MB width summed over its fingers, and scaled} -body {
 } -result {8.0 16.0}
 
 test mb-deck-probes {the deck asks for every finger} -body {
-    set deck [split [mb::deck header.spice $netlist shape.dat] \n]
+    set deck [split [mb::deck header.spice $netlist shape.data] \n]
     list \
         [expr {[lsearch -exact $deck {let probe = @m.xdut.xcore.xrgc.x3.msky130_fd_pr__nfet_01v8[vdsat]}] >= 0}] \
         [expr {[lsearch -exact $deck {let probe = @c.xdut.xcore.xrgc.x6.c1[capacitance]}] >= 0}] \
@@ -182,27 +182,27 @@ proc shape {name} {
 }
 
 test mb-shape {gain shape read from wrdata} -body {
-    lmap value [mb::read_shape [shape shape.dat]] {format %g $value}
+    lmap value [mb::read_shape [shape shape.data]] {format %g $value}
 } -result {1000 2e-05 1e+06 0.5 5e+07 1}
 
 test mb-shape-missing {a missing shape file fails} -body {
-    mb::read_shape [shape no_such_shape.dat]
+    mb::read_shape [shape no_such_shape.data]
 } -returnCodes error -match glob -result {*no such file*}
 
 test mb-shape-not-number {a garbled value fails} -body {
-    mb::read_shape [shape shape_not_number.dat]
+    mb::read_shape [shape shape_not_number.data]
 } -returnCodes error -match glob -result {*line 2: 'n/a' is not a number*}
 
 test mb-shape-backwards {frequencies out of order fail} -body {
-    mb::read_shape [shape shape_backwards.dat]
+    mb::read_shape [shape shape_backwards.data]
 } -returnCodes error -match glob -result {*line 3: frequency 1.0e+06 does not increase*}
 
 test mb-shape-one-row {a single row fails} -body {
-    mb::read_shape [shape shape_one_row.dat]
+    mb::read_shape [shape shape_one_row.data]
 } -returnCodes error -match glob -result {*fewer than two rows*}
 
 test mb-shape-complex {a complex column fails} -body {
-    mb::read_shape [shape shape_complex.dat]
+    mb::read_shape [shape shape_complex.data]
 } -returnCodes error -match glob -result {*line 1: 2 values expected, found 3*}
 
 test mb-main-env {no sign-off environment fails} -setup {
