@@ -118,22 +118,29 @@ the mean photocurrent.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `ac` | AC of the whole chain at 5 uA | `z50_dbohm`, `bw_mhz` (TIA and converter), `lf_khz` (whole chain), `tia_dbohm`, `conv_gain`, `la_gain` |
+| `ac` | AC of the whole chain at 5 uA | `z50_dbohm`, `bw_mhz` (TIA and converter), `lf_khz` (whole chain), `tia_dbohm`, `conv_gain`, `la_gain`, `rin_1m_ohm`, `rin_50m_ohm`, `rin_350m_ohm` |
 | `noise` | .noise at the converter output | `in_rms_na`, the shares of MS, MP, RF and MB, and the referred density at 1 kHz to 10 MHz |
 | `eye` | PRBS7 at 500 Mb/s, 100 ps edges, two pattern periods, `ipp` of 10 and 500 uA | `errors`, `height_mv`, `swing_mvpp`, `ddj_ui`, `power_mw` from `tools/eye.tcl` |
 | `offset` | operating point, dark, 30 mismatch samples | `vos_mv`, `conv_offset_mv`, `loop_gain` |
 | `loops` | Tian probes at the three loop breaks, at 5 and 250 uA | `rgc_pm_deg`, `tia_pm_deg`, `offset_pm_deg` |
 | `startup` | 10 us supply ramp from zero, dark, 300 us | `settle_us` |
 | `headroom` | DC sweep of the photocurrent from 0 to 500 uA | `margin_mv`, least VDS - VDSAT of the signal path |
-| `mb_sweep` | command bench `tools/mb_sweep.tcl`, .noise at nine MB widths | `noise_ratio` |
+| `mb_sweep` | command bench `tools/mb_sweep.tcl`, operating point and .noise at 17 MB widths from 1.8 to 1280 um | `noise_ratio`, `optimum_as_built_um`, `optimum_full_bandwidth_um` |
 | `res_noise` | a lone res_high_po against a plain resistor in .noise | `noise_ratio` |
 
 `in_rms_na` is the converter output noise integrated from 1 kHz to 350 MHz, divided by
 the transimpedance at 50 MHz. The eye measurement decides each bit of the second pattern
 period at the eye centre, which lies half a UI after the mean zero crossing, and gives the
-peak-to-peak spread of the zero crossings against the bit grid. `mb_sweep` finds MB by its
-terminals (drain `boost`, gate `sense`, source `vss`), so it also serves an extracted
-netlist.
+peak-to-peak spread of the zero crossings against the bit grid. The `rin` figures are the
+impedance looking into the receiver's input, without the photodiode, taken through a 0 V
+source between the board and the input pin.
+
+`mb_sweep` finds MB by its terminals (drain `boost`, gate `sense`, source `vss`), and M1,
+MS and the booster MIM in the same way, so it also serves an extracted netlist. Each width
+prints its input noise, MB's share of it, the booster term of the RGC noise equation for
+the booster as built and at full bandwidth, and the VDS - VDSAT of MS, M1 and MB. The two
+optima are the widths where that equation is least. `doc/design_notes.md` gives the
+equation and the sweep at tt and ff_hot.
 
 ## Layout of the repository
 
