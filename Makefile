@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus stimulus-check check test signoff eye clean
+.PHONY: all stimulus stimulus-check check test signoff eye crossings clean
 
 all: stimulus
 
@@ -41,6 +41,10 @@ check: stimulus-check test all
 # the main job at the typical corner, both input levels
 eye: all
 	signoff sim signoff/oshtia.toml eye --corner tt --at ipp=10e-6,500e-6
+
+# every block's short benches at the crossings of the specified ranges, outside CI
+crossings: all
+	tclsh tools/crossings.tcl build/crossings doc/crossings.md
 
 clean:
 	rm -rf build

@@ -60,6 +60,7 @@ figure and reason. `make check` prints that list through the sign-off run.
 |---|---|
 | `make eye` | runs the main job, the PRBS7 eye of the whole chain at tt for 10 and 500 uApp, and prints its figures |
 | `make check` | runs the Tcl unit tests and `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs the short benches once at nine crossings of the specification's ranges, outside CI, and writes `doc/crossings.md` |
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
 One `eye` transient of the whole chain (two pattern periods, 512 ns) took 32 s of wall
@@ -141,7 +142,7 @@ netlist.
 |---|---|
 | `cells/` | one block a file, and the parent |
 | `benches/` | ngspice decks, board includes, the generated PRBS7 stimulus |
-| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep |
+| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the crossings run and report |
 | `tests/` | tcltest suites (`tests/all.tcl`), their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `doc/` | design review, design notes |
