@@ -84,7 +84,7 @@ test figures-missing {a missing run.log fails} -body {
 } -returnCodes error -match glob -result {*run.log: no such file}
 
 test table-known {rows and their columns} -body {
-    lindex [crossings::read_table [file join $cases crossings fast spec table.md]] 2
+    lindex [crossings::read_table [file join $cases crossings fast spec table.md]] 3
 } -result {label Margin limit {at least 50} worst -6.991 unit mV status {missed on the schematic}}
 
 test table-order {rows stay in the order of the file} -body {
@@ -135,13 +135,19 @@ test good-rows {rows table, in file order, miss marked} -body {
 | --- | --- | --- | --- | --- |
 | Gain at 50 MHz | at least 60 | dBohm | 64.8 | 67.1 |
 | Bandwidth | at least 350 | MHz | 554 | 702 |
+| Bandwidth, stretch | at least 600 | MHz | **554, missed on the schematic (stretch)** | 702 |
 | Margin | at least 50 | mV | **-6.991, missed on the schematic** | 64 |
 | Jitter | at most 0.2 | UI | 0.047 | 0.069 |}
 
 test good-misses {the miss is listed with its figure} -body {
     set page [crossings::report [collect [file join $cases crossings]] $info $benches]
     lsearch -all -inline [section $page "## Rows"] "- *"
-} -result {{- Margin (at least 50): -6.991 mV at fast}}
+} -result {{- Bandwidth, stretch (at least 600): 554 MHz at fast} {- Margin (at least 50): -6.991 mV at fast}}
+
+test good-status-note {the status left out of the cells is named} -body {
+    set page [crossings::report [collect [file join $cases crossings]] $info $benches]
+    lsearch -inline [section $page "## Rows"] "Each cell*"
+} -result {Each cell holds the worst figure at that crossing and its status as signoff printed it. Where no status is given, it is "met on the schematic", or "met on the schematic (stretch)" on a stretch row.}
 
 test good-figures {figures of both runs of the eye, 10 uA first} -body {
     set page [crossings::report [collect [file join $cases crossings]] $info $benches]
@@ -206,12 +212,12 @@ test broken-not-measured {a row not measured is a failure with its reason} -body
     set data [collect $dir]
     list [dict get $data failures] \
         [lindex [table_lines [crossings::report $data $info $benches]] 3]
-} -result {{fast {row "Bandwidth": not measured} fast {ac fast: ngspice: meas_nonsense: no such command available in ngspice; see build/crossings/fast/spec/ac/fast/run.log}} {| Bandwidth | at least 350 | MHz | **not measured** | 702 |}}
+} -result {{fast {row "Bandwidth": not measured} fast {row "Bandwidth, stretch": not measured} fast {ac fast: ngspice: meas_nonsense: no such command available in ngspice; see build/crossings/fast/spec/ac/fast/run.log}} {| Bandwidth | at least 350 | MHz | **not measured** | 702 |}}
 
 test broken-row-absent {a row that one crossing lacks is a failure} -body {
     set dir [runs]
     set channel [open [file join $dir slow spec table.md] r]
-    set lines [lrange [split [read $channel] \n] 0 4]
+    set lines [lrange [split [read $channel] \n] 0 5]
     close $channel
     set channel [open [file join $dir slow spec table.md] w]
     puts $channel [join $lines \n]
@@ -225,11 +231,24 @@ test broken-exit {signoff ending in error is a failure with its last line} -body
     failures $dir
 } -result {slow {signoff sim exited with 2: Not a sign-off. Schematic of bias and 1 more; runs in build/crossings/slow/spec}}
 
+test broken-exit-first {the exit status is listed ahead of what it caused} -body {
+    set dir [runs]
+    crossings::write [file join $dir slow.exit] 2\n
+    file delete [file join $dir slow spec table.md]
+    failures $dir
+} -match glob -result {slow {signoff sim exited with 2: *} slow {*slow/spec/table.md: no such file}}
+
 test broken-exit-no-miss {exit 1 with every row met is a failure} -body {
     set dir [runs]
     crossings::write [file join $dir slow.exit] 1\n
     failures $dir
 } -result {slow {signoff sim exited with 1, yet no row missed}}
+
+test broken-exit-stretch {exit 1 with only a stretch row missed is a failure} -body {
+    set dir [runs]
+    file copy -force [file join $cases crossings_stretch_only.md] [file join $dir fast spec table.md]
+    failures $dir
+} -result {fast {signoff sim exited with 1, yet no row missed}}
 
 test broken-no-exit {no exit status is a failure} -body {
     set dir [runs]

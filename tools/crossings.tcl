@@ -210,12 +210,16 @@ proc crossings::collect {dir crossings benches} {
     set cells {}
     set figures {}
     set failures {}
+    foreach bench $benches {
+        dict set figures $bench {}
+    }
 
     foreach {name process vdd temp passives} $crossings {
         lappend names $name
         set spec [file join $dir $name spec]
         set missed 0
         set broken 0
+        set first [llength $failures]
 
         # rows
         if {[catch {read_table [file join $spec table.md]} table]} {
@@ -232,9 +236,10 @@ proc crossings::collect {dir crossings benches} {
             }
             dict set cells $name $label [dict filter $row key worst status]
             set status [dict get $row status]
-            if {[regexp {^missed( on the schematic)?( \(stretch\))?$} $status]} {
+            # a stretch row gates nothing, so its miss leaves the exit status alone
+            if {[regexp {^missed( on the schematic)?$} $status]} {
                 incr missed
-            } elseif {![regexp {^met( on the schematic)?( \(stretch\))?$} $status]} {
+            } elseif {![regexp {^(met|missed)( on the schematic)?( \(stretch\))?$} $status]} {
                 lappend failures $name "row \"$label\": $status"
                 incr broken
             }
@@ -267,16 +272,22 @@ proc crossings::collect {dir crossings benches} {
             lappend failures $name $line
             incr broken
         }
+
+        # exit status, listed ahead of what it caused
         set exit [file join $dir $name.exit]
+        set reason ""
         if {![file isfile $exit]} {
-            lappend failures $name "no exit status of signoff sim"
+            set reason "no exit status of signoff sim"
         } else {
             set code [string trim [join [read_lines $exit]]]
             if {$code ni {0 1}} {
-                lappend failures $name "signoff sim exited with $code: [last_line [file join $dir $name.log]]"
+                set reason "signoff sim exited with $code: [last_line [file join $dir $name.log]]"
             } elseif {$code == 1 && !$missed && !$broken} {
-                lappend failures $name "signoff sim exited with 1, yet no row missed"
+                set reason "signoff sim exited with 1, yet no row missed"
             }
+        }
+        if {$reason ne ""} {
+            set failures [linsert $failures $first $name $reason]
         }
     }
 
@@ -383,10 +394,11 @@ proc crossings::report {data info benches} {
     set statuses {}
     foreach name $names {
         foreach row [dict values [dict get $cells $name]] {
-            lappend statuses [dict get $row status]
+            lappend statuses [regsub { \(stretch\)$} [dict get $row status] ""]
         }
     }
     set common [common_status $statuses]
+    set stretch "$common (stretch)"
 
     lappend lines "## Rows" ""
     set misses {}
@@ -409,7 +421,8 @@ proc crossings::report {data info benches} {
         lappend lines "No row was missed at any crossing." ""
     }
     lappend lines "Each cell holds the worst figure at that crossing and its status as signoff\
-        printed it. Where no status is given, it is \"$common\"." ""
+        printed it. Where no status is given, it is \"$common\", or \"$stretch\" on a stretch\
+        row." ""
 
     lappend lines [table_line [list Row Limit Unit {*}$names]]
     lappend lines [table_line [lrepeat [expr {[llength $names] + 3}] ---]]
@@ -425,7 +438,7 @@ proc crossings::report {data info benches} {
                 set status [dict get $cells $name $label status]
                 if {$worst eq ""} {
                     lappend line "**$status**"
-                } elseif {$status eq $common} {
+                } elseif {$status in [list $common $stretch]} {
                     lappend line $worst
                 } elseif {[string match met* $status]} {
                     lappend line "$worst, $status"
