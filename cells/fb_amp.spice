@@ -12,13 +12,13 @@ xr2 n2 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kOhm, about 700 uA
 xm3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ narrow, peak current matched to M3P
 xm3p n3 g3p vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ 4 x master, about 300 uA
 xcac g3p n2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, ten times the M3P gate
-xm3k n3 gk vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 100 uA off M3, keeps X low
+xm3k n3 gk vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 100 uA off M3, keeps X low
 
 * M3K master
-* M3K runs at 2.5 uA/um from a master of its own, because a copy of nbias at 10 uA/um
-* left it in triode at full light, where n3 is lowest.
+* M3K runs below 1 uA/um from a master of its own, because its VDSAT must stay small at
+* full light, where n3 is lowest.
 xm3q gk g3 vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=21 ad=15.95 as=15.95 pd=116.38 ps=116.38 $ 1.4 x M3P master, 100 uA
-xm3kd gk gk vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 2.5 uA/um
+xm3kd gk gk vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 0.8 uA/um
 
 * M3P bias
 * Keep the g3p time constant (xrb, xcac) below 1 us, so that g3p settles well inside
@@ -31,16 +31,16 @@ xrb g3 g3p vss sky130_fd_pr__res_high_po w=0.35 l=54.3 $ 55 kOhm
 xrz n3 nc vss sky130_fd_pr__res_high_po w=5.73 l=0.83 $ 120 Ohm
 * An nfet with its gate on vdd stays inverted at every corner. A pfet from n3 to vdd
 * sits at its threshold at ss_cold, where n3 is highest.
-xcc nc vdd nc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ about 1.2 pF, 57 deg or more
+xcc nc vdd nc vss sky130_fd_pr__nfet_01v8 w=90 l=2 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48 $ about 1.35 pF, 50 deg or more at every crossing
 
 * output follower
 * PMOS so that the output can sit at X, inside the converter window, with its body at
 * the source.
-xm4 vss n3 out out sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 $ wide, keeps M3 saturated at full light
+xm4 vss n3 out out sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98 $ wide, keeps M3 saturated at full light
 xr4 vdd out vss sky130_fd_pr__res_high_po w=2.85 l=6.63 $ 900 Ohm pull-up
 
 * feedback
-xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=0.99 $ 506 Ohm at tt, centered in the transimpedance window
+xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=1.41 $ 600 Ohm at tt, for low referred noise; 0.3 V at 500 uA
 
 * wire estimates
 cwn2 n2 vss 5f $ wire

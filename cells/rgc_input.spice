@@ -13,7 +13,7 @@ xcb boost vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF booster pole
 
 * local master, degenerated like MS
 xml nloc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=38.8 l=1 nf=8 ad=5.626 as=7.0325 pd=41.12 ps=51.4 $ 97 uA from pbias
-xmd nloc nloc sd vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 1/7 of MS
+xmd nloc nloc sd vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 1/7 of MS
 xrd sd vss vss sky130_fd_pr__res_high_po w=1.41 l=9.42 $ one unit, 2.4 kOhm
 
 * bias filters
@@ -24,7 +24,7 @@ xrn nloc nf vss sky130_fd_pr__res_high_po w=0.35 l=79.4 $ 80 kOhm
 xcn nf vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF
 
 * input sink
-xms in nf sms vss sky130_fd_pr__nfet_01v8 w=105 l=1 nf=21 ad=15.95 as=15.95 pd=116.38 ps=116.38 $ 630 uA or more, M1 keeps 125 uA at 500 uA light
+xms in nf sms vss sky130_fd_pr__nfet_01v8 w=210 l=1 nf=42 ad=30.45 as=31.9 pd=222.18 ps=232.76 $ 630 uA or more, M1 keeps 125 uA at 500 uA light; wide for low VDSAT when hot
 xrs0 sms vss vss sky130_fd_pr__res_high_po w=1.41 l=9.42 $ seven units in parallel, 350 Ohm
 xrs1 sms vss vss sky130_fd_pr__res_high_po w=1.41 l=9.42
 xrs2 sms vss vss sky130_fd_pr__res_high_po w=1.41 l=9.42
@@ -34,7 +34,7 @@ xrs5 sms vss vss sky130_fd_pr__res_high_po w=1.41 l=9.42
 xrs6 sms vss vss sky130_fd_pr__res_high_po w=1.41 l=9.42
 
 * MP reference
-xmpn pgate nf spn vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ MS / 3.5
+xmpn pgate nf spn vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ MS / 3.5
 xrpn0 spn vss vss sky130_fd_pr__res_high_po w=1.41 l=9.42 $ two units in parallel, 1.2 kOhm
 xrpn1 spn vss vss sky130_fd_pr__res_high_po w=1.41 l=9.42
 xmpm pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=83.2 l=0.5 nf=16 ad=12.064 as=13.572 pd=87.84 ps=98.82 $ MP / 4.6, same L
@@ -42,9 +42,10 @@ xrpg pgate pg vss sky130_fd_pr__res_high_po w=0.35 l=17.2 $ 18 kOhm
 xcp vdd pg vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=18 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ about 25 pF gate cap
 
 * X load
-* MP sources slightly more than MS sinks, so the dark output sits just below X and
-* stays under 1.45 V at ss, 1.71 V, -40 C where X is highest.
-xmp x pg vdd vdd sky130_fd_pr__pfet_01v8 w=380 l=0.5 nf=76 ad=55.1 as=56.55 pd=402.04 ps=412.62 $ L 0.5 holds the current at ss_cold
+* MP sources 20 to 110 uA more than MS sinks over the corners, so the dark output sits
+* just below X. A larger excess lowers the output at full light, where n3 in fb_amp and
+* the converter tail are shortest of headroom.
+xmp x pg vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=49.3 as=50.75 pd=359.72 ps=370.3 $ L 0.5 holds the current at ss_cold
 
 * wire estimates
 cwg gate vss 5f $ wire, boost to M1 gate

@@ -9,7 +9,7 @@ xclp ref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, low kT/C noise
 * The offset loop sinks its correction current at the taps corrp and corrn.
 xra1 vdd corrp vss sky130_fd_pr__res_high_po w=5.73 l=4.0 $ two in parallel, 150 ohm, correction range
 xra1b vdd corrp vss sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrb1 corrp outp vss sky130_fd_pr__res_high_po w=2.85 l=9.70 $ two in parallel, 0.63 kOhm, gain 4.5
+xrb1 corrp outp vss sky130_fd_pr__res_high_po w=2.85 l=9.70 $ two in parallel, 0.63 kOhm, gain 4.7
 xrb1b corrp outp vss sky130_fd_pr__res_high_po w=2.85 l=9.70
 xra2 vdd corrn vss sky130_fd_pr__res_high_po w=5.73 l=4.0 $ as xra1
 xra2b vdd corrn vss sky130_fd_pr__res_high_po w=5.73 l=4.0
@@ -17,8 +17,8 @@ xrb2 corrn outn vss sky130_fd_pr__res_high_po w=2.85 l=9.70 $ as xrb1
 xrb2b corrn outn vss sky130_fd_pr__res_high_po w=2.85 l=9.70
 
 * input pair
-xm1 outp in tail vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=12 ad=27.84 as=32.48 pd=195.48 ps=228.06 $ 2.3 uA/um, low VGS for tail headroom
-xm2 outn ref tail vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=12 ad=27.84 as=32.48 pd=195.48 ps=228.06 $ matches xm1
+xm1 outp in tail vss sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=18 ad=41.76 as=46.4 pd=293.22 ps=325.8 $ 1.6 uA/um, low VGS for tail headroom
+xm2 outn ref tail vss sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=18 ad=41.76 as=46.4 pd=293.22 ps=325.8 $ matches xm1
 
 * tail, 0.9 mA
 * The pair runs at twice the current of a plain gain stage, because its input noise
