@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and worked concrete cases through it by hand. A second
-reading of the plan added one case on the extracted rows. The table keeps every
-case, what changed, and the bench or run that now shows it. Nothing was eased to
-close a case.
+reading of the plan added one case on the extracted rows. After the first chain met
+every row, the plan for the corners, the layout and the model was read again by one
+reviewer with the specification and the project as it stood (cases 9 to 13), and the
+crossing runs and the noise ranking of the first chain gave cases 14 to 16. The table
+keeps every case, what changed, and the bench or run that now shows it. Nothing was
+eased to close a case.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +80,89 @@ close a case.
        simulate the extracted netlists, and the three rows are judged on them.
        Until then the layout is on the pending list.
      - not built yet; listed in ``signoff/pending``
+   * - 9
+     - Once the core is drawn, the chain benches simulate flat extracted
+       netlists with renumbered devices, so the noise shares and the headroom
+       device list name devices that no longer exist, and the ngspice error
+       voids the noise and headroom rows at every corner.
+     - critical
+     - Benches find the devices that they need by the nets on their terminals
+       and type (``tools/terminals.tcl``), with drain and source either way
+       round and every finger, and stop with the device's signature when one is
+       missing. The README lists the internal nets that the layout must label.
+     - ``tests/terminals.test``, ``tests/noise.test`` and
+       ``tests/headroom.test``; ``noise`` and ``headroom`` at every corner. Not
+       yet run on an extracted core, which does not exist yet.
+   * - 10
+     - The pfet follower M4 has its body at its source, but an n-well that
+       touches the deep n-well is tied to it, so M4 inside the deep n-well fails
+       LVS, and moving its body to VDD lowers n3 where M3 and M3K are short of
+       headroom.
+     - high
+     - M4 gets an n-well of its own outside the deep n-well, inside the rings.
+       The README's frozen device list gives every body connection.
+     - not built yet; LVS of ``fb_amp`` in the drawn core's configuration, and
+       ``headroom`` on the extracted core.
+   * - 11
+     - A circuit fault that must move a model figure is caught by no model row,
+       because the fit reads the faulty block and ``model_bandwidth`` stays met.
+     - high
+     - The model gets an absolute figure with a project row of its own, and the
+       fault names that row.
+     - not built yet; the fault's entry in ``signoff run``. Listed in
+       ``signoff/pending``.
+   * - 12
+     - Crossings, noise margin, the booster decision and the drawing of about
+       40 devices in one step: the layout cannot start before the sizes stop
+       moving.
+     - high
+     - Three steps: crossings, noise and the booster on the schematic with the
+       sizes frozen (README, frozen devices); then the drawing and extraction;
+       then the model.
+     - each step's own runs; this step's are ``make crossings``
+       (``doc/crossings.md``) and the CI run named in the README.
+   * - 13
+     - An analog configuration for the drawn core with no locked limits file of
+       its name cannot pass the lock check.
+     - none
+     - Wrong: signoff passes the lock check of such a configuration and notes
+       that its limits are its own, as tried on a scratch configuration.
+     - not run here; ``signoff run signoff/rgc_core.toml`` in the layout step.
+   * - 14
+     - Crossings on the schematic: at sf, 1.8 V, 27 C, M3K has -7 mV and M3
+       13 mV of VDS - VDSAT at 500 uA; at ff, 1.71 V, 125 C with high R and C,
+       MS has 21 mV; at ss, 1.89 V, -40 C, M3K has 42 mV and the TIA loop 49
+       degrees with 1.4 dB of peaking.
+     - high
+     - MP sources less excess current over MS, M4 is 800 um, M3K runs at
+       0.8 uA/um, MS and its masters are twice as wide, and the TIA
+       compensation is 1.35 pF (``doc/design_notes.md``, crossings and the noise
+       margin). The least margin at any crossing is now 55 mV and the least TIA
+       margin 50 degrees.
+     - ``make crossings`` (``doc/crossings.md``, outside CI); in CI the rows
+       ``headroom_supply`` and ``tia_loop_margin_supply`` at 1.71 and 1.89 V at
+       every corner. The process and passive crossings are not in CI, which
+       ``signoff/pending`` says.
+   * - 15
+     - Noise at 392 nA at ff_hot and 397 nA at ss, 1.71 V, 125 C with low R and
+       C, 2 % under the limit before any layout capacitance.
+     - high
+     - RF of 600 Ohm, a smaller MP excess, a wider converter pair and the
+       stronger TIA compensation. The worst figure is 361 nA on the schematic.
+       The 450 MHz stretch bandwidth is now missed at three crossings.
+     - ``noise`` prints the ten largest devices beside ``in_rms_na``; rows
+       ``noise`` and ``noise_supply`` (1.71 and 1.89 V) at every corner in CI;
+       ``make crossings``.
+   * - 16
+     - The input impedance is 14 Ohm at 1 MHz but 75 Ohm at 50 MHz and 106 Ohm
+       at 350 MHz, because the booster acts only below about 40 MHz, and the MB
+       width sweep is flat within 0.5 %, so it shows no minimum.
+     - medium
+     - None to the circuit. The RGC noise equation written with this booster's
+       bandwidth, and trials with a smaller booster capacitor, show that a faster
+       booster fails the noise row and costs loop margin, while the TIA sets the
+       bandwidth. The sweep is widened to 1.8 to 1280 um, where it shows a
+       shallow minimum at 20 to 28 um and MS leaves saturation at the wide end.
+     - ``ac`` prints ``rin_1m_ohm``, ``rin_50m_ohm`` and ``rin_350m_ohm``;
+       ``mb_sweep`` row at every corner; ``doc/design_notes.md``, MB width and
+       the booster bandwidth.

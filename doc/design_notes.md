@@ -77,6 +77,46 @@ ff_hot. MP's share cannot drop much without more headroom at ss_cold, where X si
 the offset loop gain, so start-up at ff_hot reached 47.6 us. The integrator input
 resistors are halved to 1 MOhm, which restores the loop bandwidth and gives 34 us.
 
+## Crossings and the noise margin
+
+The first chain met every row at the five locked corners, but `make crossings` and a
+look at the noise shares showed four failures. The figures below are from the schematic,
+in `signoff sim` runs of `ac`, `noise`, `headroom` and `loops` at the crossings (the
+names are those of `doc/crossings.md`).
+
+**Headroom of M3K and M3 at sf.** At sf, 1.8 V, 27 C, M3K read -7 mV and M3 13 mV of
+VDS - VDSAT at 500 uA. There the TIA output falls to 1.0 V at full light and M4 needs
+0.87 V of VSG at 1.5 mA, so n3 drops to 0.12 V. The output sat lower than it had to,
+because MP sourced 90 to 190 uA more than MS over the corners and that excess flows
+through RF as well. MP is now 340 um instead of 380 um (an excess of 20 to 110 uA), M4 is
+800 um, and M3K and its master run at 0.8 uA/um (120 um at L = 1 um). sf now reads
+55 mV. Two other cuts were tried and dropped. A pfet current source in place of the M4
+pull-up R4 kept M4's current down at full light but peaked the TIA by up to 3.4 dB and
+raised the noise by 25 nA. A wider M3 (120 um) lowered X and the output with it, which
+took sf to 16 mV and the TIA margin to 41 degrees.
+
+**Headroom of MS at ff, 1.71 V, 125 C, high R and C.** The input sits lowest there
+(0.55 V) and the degeneration drop is largest, so MS kept 21 mV. MS, its local master and the MP reference nfet are twice as wide (210 um, ratios
+kept), which gives 73 mV.
+
+**TIA margin at ss, 1.89 V, -40 C.** The loop crossed at 520 MHz with 49 degrees and
+1.4 dB of peaking. The compensation capacitor is now 1.35 pF (was 1.2 pF), for 50 degrees
+or more at every crossing and 0.9 dB of peaking at the worst one.
+
+**Noise 2 % under the limit.** `in_rms_na` was 392 nA at ff_hot and 397 nA at ss, 1.71 V,
+125 C with low R and C, which leaves nothing for the extracted core. MP (31 % of the noise
+power), RF (9 %), MS (8 %) and the converter pair (10 %) lead the ranking. MS and MP carry
+the 625 uA overload bias and have no headroom for more degeneration, so the cuts went
+elsewhere. RF is 600 Ohm instead of 506 Ohm, which lowers its own noise and refers the
+amplifier, converter and later stages to the input through a larger transimpedance. The
+smaller MP excess takes 5 % off MP's share. The converter pair is 288 um (was 192 um),
+which gives more gm for the same current and lifts its tail margin from 48 mV to 67 mV at
+ff, 1.89 V, 125 C with high R and C, where the larger TIA swing had cost it. The stronger
+compensation removes the peaking that lifted the noise near 350 MHz. The worst figure is
+now 361 nA (ss, 1.71 V, 125 C, low R and C) and 357 nA at ff_hot. The price is bandwidth:
+the worst corner reads 439 MHz instead of 526 MHz, still above the 350 MHz row, and the
+450 MHz stretch row is now missed at three crossings and met at the five locked corners.
+
 ## MB width and the booster bandwidth
 
 The RGC input-noise equation of "A 12-Channel, 30 Gb/s, 0.18 um CMOS Front-End Amplifier
@@ -88,7 +128,8 @@ booster term keeps the booster's own gain A:
 ```
 i_eq^2 = i_MS^2 + i_MP^2 + 8kT / (3 gmB) * |gdsS + j w Ctot|^2 * |A / (1 + A)|^2
 
-A = gmB / (1/RB + gdsB + j w CB) ```
+A = gmB / (1/RB + gdsB + j w CB)
+```
 
 Ctot is the capacitance on the input (the 1 pF photodiode, the gate of MB, the source
 side of M1, the drain of MS and the wires) and CB the capacitance on the gate of M1 (the
@@ -105,37 +146,40 @@ inner minimum and favours the narrowest MB.
 gdsB, RB from the booster current, and the capacitances of MB, M1, MS and the MIM),
 integrates it from 1 kHz to 350 MHz with the chain's own gain shape and divides by the
 transimpedance at 50 MHz, as `in_rms_na` does. MB runs from 1.8 um (four fingers at the
-kit's least width) to 1280 um. Figures are in nA, from the schematic.
+kit's least width) to 1280 um. Figures are in nA, from the schematic after the crossings
+changes (`signoff sim signoff/oshtia.toml mb_sweep --corner tt,ff_hot`).
 
 | MB (um) | tt, swept | tt, equation as built | tt, equation at full bandwidth | ff_hot, swept | ff_hot, equation as built | ff_hot, equation at full bandwidth | MS VDS - VDSAT at ff_hot (mV) |
 |---|---|---|---|---|---|---|---|
-| 1.8 | 331.3 | 10.7 | 118.3 | 394.8 | 15.3 | 115.5 | 327 |
-| 5 | 330.0 | 13.6 | 103.1 | 393.3 | 18.6 | 103.1 | 257 |
-| 10 | 329.3 | 15.6 | 94.3 | 392.7 | 20.9 | 95.2 | 190 |
-| 20, chosen | 329.0 | 17.0 | 89.2 | 392.5 | 23.5 | 88.2 | 121 |
-| 40 | 328.9 | 18.9 | 84.2 | 392.9 | 27.0 | 83.5 | 61 |
-| 56 | 329.0 | 19.7 | 82.9 | 393.1 | 28.7 | 83.1 | 43 |
-| 112 | 329.3 | 21.7 | 82.0 | 394.0 | 33.4 | 85.1 | 9 |
-| 160 | 329.7 | 23.0 | 82.8 | 394.7 | 36.9 | 88.0 | -8 |
-| 320 | 330.9 | 26.3 | 87.7 | 397.0 | 45.8 | 98.3 | -38 |
-| 1280 | 339.7 | 39.6 | 123.3 | 410.6 | 71.3 | 139.7 | -95 |
+| 1.8 | 305.5 | 11.1 | 121.8 | 359.4 | 15.7 | 116.4 | 388 |
+| 5 | 304.4 | 14.1 | 106.2 | 358.0 | 18.9 | 104.0 | 318 |
+| 10 | 303.8 | 16.1 | 97.2 | 357.5 | 21.3 | 96.2 | 252 |
+| 20, chosen | 303.6 | 17.6 | 91.9 | 357.4 | 23.8 | 89.0 | 182 |
+| 40 | 303.6 | 19.5 | 86.9 | 358.1 | 27.0 | 84.0 | 123 |
+| 80 | 303.9 | 21.4 | 84.6 | 358.9 | 29.9 | 83.2 | 87 |
+| 112 | 304.2 | 22.4 | 84.5 | 359.4 | 31.7 | 83.9 | 70 |
+| 160 | 304.7 | 23.7 | 85.1 | 360.3 | 34.0 | 85.8 | 53 |
+| 320 | 306.3 | 26.9 | 89.9 | 363.0 | 40.5 | 93.8 | 22 |
+| 1280 | 316.7 | 39.9 | 124.9 | 379.3 | 67.1 | 137.2 | -34 |
 
-The equation predicts an optimum of 112 um for a full-bandwidth booster at tt and 56 um
-at ff_hot, on a floor that is flat within 1 % from 56 to 160 um at tt. For the booster
-as built it predicts the narrowest width at every corner. The swept noise is least at 28
-to 40 um at tt and at 14 to 20 um at ff_hot. The equation agrees with MB's channel-noise
-share in the .noise run within 10 % from 1.8 to 320 um at both corners (17.0 against
-17.4 nA at 20 um, tt). What it leaves out is MB's flicker noise, which doubles from 11
-nA at 20 um to 20 nA at 1.8 um (tt) and turns the swept curve up again at narrow widths.
-MB's whole share stays between 21 and 24 nA from 1.8 to 112 um at tt, so the total moves
-by 0.7 % at 1.8 um and 3.3 % at 1280 um (0.6 % and 4.6 % at ff_hot). At the wide end the
-input falls with MB's VGS, and MS drops below 50 mV of VDS - VDSAT from 56 um at ff_hot
-(40 um at ss_hot) and leaves saturation from 160 um (112 um at ss_hot). M1 and MB keep
-over 300 mV across the sweep. MB stays at 20 um. It lies within 0.03 % of the swept
-least at tt and at the least at ff_hot, and it leaves MS 99 mV at ss_hot.
+The equation predicts an optimum of 112 um for a full-bandwidth booster at tt and 80 um
+at ff_hot, on a floor that is flat within 1 % from 56 to 160 um. For the booster as
+built it predicts the narrowest width at every corner. The swept noise is least at 28 um
+at tt and at 20 um at ff_hot. In the first chain (RF 506 Ohm) the equation agreed with
+MB's channel-noise share in the .noise run within 10 % from 1.8 to 320 um at tt and
+ff_hot. What it leaves out is MB's flicker noise, which grows from 12 nA at 20 um to
+21 nA at 1.8 um (tt) and turns the swept curve up again at narrow widths. The total
+moves by 0.6 % at 1.8 um and 4.3 % at 1280 um at tt (0.6 % and 6.1 % at ff_hot), so the
+curve has its minimum inside the sweep but is shallow, because MB's whole share stays
+between 22 and 25 nA from 1.8 to 112 um. At the wide end the input falls with MB's VGS,
+and MS, which is the device that stops working there, drops below 50 mV of
+VDS - VDSAT from 112 um at ss_hot and 170 um at ff_hot and leaves saturation from
+320 um at ss_hot and 640 um at ff_hot. M1 and MB keep over 300 mV across the sweep. MB stays at 20 um, within 0.03 % of
+the swept least at tt and at the least at ff_hot, and it leaves MS 161 mV at ss_hot.
 
-We keep the slow booster. A scratch copy with a smaller MIM (not kept) gave these
-figures from `ac`, `noise` and `loops` at the five corners, with MB at 20 um:
+We keep the slow booster. A scratch copy of the first chain (RF 506 Ohm) with a smaller
+MIM, not kept, gave these figures from `ac`, `noise` and `loops` at the five corners,
+with MB at 20 um:
 
 | MIM on the gate of M1 | `in_rms_na` tt | worst, corner | MB share, tt | `rgc_pm_deg` worst | `tia_pm_deg` worst | peaking worst (dB) | `bw_mhz` worst | `rin_50m_ohm` tt |
 |---|---|---|---|---|---|---|---|---|
@@ -147,7 +191,8 @@ figures from `ac`, `noise` and `loops` at the five corners, with MB at 20 um:
 A faster booster multiplies MB's noise by w Ctot over more of the band, so the noise row
 fails at ff_hot from 1 pF down. It also takes RGC and TIA loop margin and adds peaking,
 and it buys only a lower input impedance, which the band does not need. With 4 pF the
-input impedance is 14, 76 and 107 Ohm at 1, 50 and 350 MHz at tt, so the input pole
+input impedance is 14, 76 and 112 Ohm at 1, 50 and 350 MHz at tt (after the crossings
+changes), so the input pole
 against the 1 pF photodiode lies above 1 GHz, and the TIA sets the bandwidth. With the
 MIM cut to 8 fF the sweep does show the paper's minimum, at 112 um (339.9 nA against
 345.7 nA at 20 um), where the equation puts it as well.
