@@ -180,6 +180,20 @@ test broken-no-table {a missing table.md is a failure, the page still written} -
         [lindex [table_lines [crossings::report $data $info $benches]] 2]
 } -match glob -result {{fast {*fast/spec/table.md: no such file}} {| Gain at 50 MHz | at least 60 | dBohm | **no table** | 67.1 |}}
 
+test command-log {a command bench's command.log serves as its run.log} -body {
+    set dir [runs]
+    set folder [file join $dir fast spec ac fast]
+    set before [crossings::bench_runs [file join $dir fast spec] ac fast]
+    file rename [file join $folder run.log] [file join $folder command.log]
+    expr {[crossings::bench_runs [file join $dir fast spec] ac fast] eq $before}
+} -result 1
+
+test command-log-missing {no run.log and no command.log fails} -body {
+    set dir [runs]
+    file delete [file join $dir fast spec ac fast run.log]
+    crossings::bench_runs [file join $dir fast spec] ac fast
+} -returnCodes error -match glob -result {*fast/spec/ac/fast/run.log: no such file}
+
 test broken-no-run-log {a missing run.log is a failure} -body {
     set dir [runs]
     file delete [file join $dir slow spec ac slow run.log]

@@ -135,7 +135,7 @@ proc crossings::compare_at {a b} {
 
 # One bench at one crossing: a list of at-label and figures for each run.
 # A folder NAME_ipp_1e-05 is the run at ipp=1e-05, and the eye figures come
-# from its post.log.
+# from its post.log. A command bench writes command.log in place of run.log.
 proc crossings::bench_runs {spec bench name} {
     set folder [file join $spec $bench]
     set found {}
@@ -150,12 +150,16 @@ proc crossings::bench_runs {spec bench name} {
     set runs {}
     foreach at [lsort -command [namespace which compare_at] [dict keys $found]] {
         set path [dict get $found $at]
-        set figures [read_figures [file join $path run.log]]
+        set log [file join $path run.log]
+        if {![file exists $log] && [file exists [file join $path command.log]]} {
+            set log [file join $path command.log]
+        }
+        set figures [read_figures $log]
         if {[file exists [file join $path post.log]]} {
             lappend figures {*}[read_figures [file join $path post.log]]
         }
         if {![llength $figures]} {
-            fail "$bench: no figures in [file join $path run.log]"
+            fail "$bench: no figures in $log"
         }
         lappend runs $at $figures
     }
