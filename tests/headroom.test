@@ -4,23 +4,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. tools headroom.tcl]
 
 set root [file dirname $here]
-set deck [headroom::compose [terminals::contents [file join $root benches headroom.sp]] \
-    /run/header.spice /run/cells.spice]
-
-test headroom-compose {sign-off cells in, the parent's wiring kept, includes made whole} -body {
-    set lines [split $deck \n]
-    list [lindex $lines 0] [lrange $lines 1 2] \
-        [llength [lsearch -all -regexp $lines {^\.subckt oshtia_(core|rx) }]] \
-        [lsearch -all -inline -regexp $lines {^\.include .*(bias.spice|\.inc)$}]
-} -result [list \
-    {oshtia headroom: least VDS - VDSAT in the signal path, dark to full light} \
-    {{.include /run/header.spice} {.include /run/cells.spice}} 2 \
-    [list ".include $root/benches/board.inc" ".include $root/benches/supply.inc" \
-        ".include headroom_devices.inc"]]
-
-test headroom-compose-missing {an include that does not exist fails} -body {
-    headroom::compose "title\n.include nothing.inc\n.end" /run/header.spice /run/cells.spice
-} -returnCodes error -result {benches/nothing.inc does not exist}
+set deck [deck::compose [terminals::contents [file join $root benches headroom.sp]] \
+    /run/header.spice ".include /run/cells.spice" headroom_devices.inc]
 
 test headroom-listing {every finger of the signal path, below the core} -body {
     set netlist [terminals::parse $deck -deck]

@@ -1,39 +1,73 @@
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tools mb_sweep.tcl]
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here .. tools mb_sweep.tcl]
 
 proc case {name} {
-    set channel [open [file join [file dirname [file normalize [info script]]] cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [terminals::contents [file join $::here cases $name]]
 }
 set netlist [case mb_netlist.spice]
+set cells [terminals::parse $netlist]
+set probes [mb::probes $cells]
 
-test mb-find-fingers {both fingers of MB, nothing else} -body {
-    mb::find $netlist
-} -result {2 5}
+test mb-probes {every device that the noise model reads, MB in both fingers} -body {
+    set probes
+} -result {mb {{x0 sky130_fd_pr__nfet_01v8} {x3 sky130_fd_pr__nfet_01v8}} m1 {{x1 sky130_fd_pr__nfet_01v8}} ms {{x5 sky130_fd_pr__nfet_01v8}} cb {{x6 sky130_fd_pr__cap_mim_m3_1}}}
 
-test mb-find-none {a netlist with no MB fails} -body {
-    mb::find [string map {"boost sense vss vss" "boost gate vss vss"} $netlist]
-} -returnCodes error -match glob -result {*no device with drain boost*}
+test mb-probes-m1-swapped {M1 with drain and source swapped is not taken for MS} -body {
+    set swapped [mb::probes [terminals::parse [string map {"X1 x gate in in" "X1 in gate x in"} $netlist]]]
+    list [dict get $swapped m1] [dict get $swapped ms]
+} -result {{{x1 sky130_fd_pr__nfet_01v8}} {{x5 sky130_fd_pr__nfet_01v8}}}
 
-test mb-scale-width {MB width and junctions doubled} -body {
-    set lines [split [mb::scale $netlist 2.0] \n]
-    list [lindex $lines 2] [lindex $lines 5]
+test mb-probes-no-mb {a netlist with no MB fails} -body {
+    mb::probes [terminals::parse [string map {"sense vss vss" "gate vss vss" "vss sense boost" "vss gate boost"} $netlist]]
+} -returnCodes error -result {MB (nfet, drain boost, gate sense, source vss) not found in rgc_input}
+
+test mb-probes-no-mim {a netlist without the booster MIM fails with its name} -body {
+    mb::probes [terminals::parse [string map {"X6 boost vss" "X6 gate vss"} $netlist]]
+} -returnCodes error -result {CB (cap_mim_m3_1, ends boost and vss) not found in rgc_input}
+
+test mb-scale-width {MB width and junctions doubled, the swapped finger on its continuation} -body {
+    set lines [split [mb::scale $netlist {x0 x3} 2.0] \n]
+    list [lindex $lines 3] [lindex $lines 7]
 } -result [list \
-    {X0 boost sense vss vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=17.16 as=2.32 ps=17.16 w=8 l=0.15} \
-    {X3 boost sense vss vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=17.16 as=2.32 ps=17.16 w=8 l=0.15}]
+    {X0 boost sense vss vss sky130_fd_pr__nfet_01v8 ad=1.74 pd=13.16 as=1.74 ps=13.16 w=6 l=0.15} \
+    {+ ad=2.9 pd=21.16 as=2.9 ps=21.16 w=10 l=0.15}]
 
-test mb-scale-others {other devices and cells untouched} -body {
+test mb-scale-others {other devices and cells untouched, the same names included} -body {
     set before [split $netlist \n]
-    set after [split [mb::scale $netlist 0.5] \n]
+    set after [split [mb::scale $netlist {x0 x3} 0.5] \n]
     set changed {}
     foreach old $before new $after {
         if {$old ne $new} {lappend changed [lindex $old 0]}
     }
     set changed
-} -result {X0 X3}
+} -result {X0 +}
+
+test mb-scale-joined {a plus sign joined to the first parameter} -body {
+    lindex [split [mb::scale [string map {"+ ad" "+ad"} $netlist] {x3} 2.0] \n] 7
+} -result {+ ad=2.9 pd=21.16 as=2.9 ps=21.16 w=10 l=0.15}
+
+test mb-scale-garbled {a width that is not a plain number fails} -body {
+    mb::scale [string map {"w=5 " "w=5u "} $netlist] {x0 x3} 2.0
+} -returnCodes error -result {x3 has w=5u, not a number}
+
+test mb-width {MB width summed over its fingers, and scaled} -body {
+    list [mb::width $netlist {x0 x3}] [mb::width [mb::scale $netlist {x0 x3} 2.0] {x0 x3}]
+} -result {8.0 16.0}
+
+test mb-width-by-name {each finger by its own name} -body {
+    list [mb::width $netlist {x0}] [mb::width $netlist {x3}]
+} -result {3.0 5.0}
+
+test mb-width-missing {a finger without a width fails} -body {
+    mb::width [string map {" w=5 " " "} $netlist] {x0 x3}
+} -returnCodes error -result {x3 in rgc_input has no width}
+
+test mb-width-twice {a finger with two widths fails} -body {
+    mb::width [string map {" w=5 " " w=5 w=9 "} $netlist] {x0 x3}
+} -returnCodes error -result {x3 has two widths}
 
 test mb-ratio-least-wide {least at the widest point} -body {
     format %.4f [mb::ratio {0.5 130.0 1.0 110.0 2.0 100.0}]
@@ -51,25 +85,22 @@ test mb-ratio-zero {a zero noise is refused} -body {
     mb::ratio {0.5 0.0 1.0 100.0}
 } -returnCodes error -match glob -result {*not a noise*}
 
-test mb-probes {every device that the noise model reads} -body {
-    mb::probes $netlist
-} -result {mb {{x0 sky130_fd_pr__nfet_01v8} {x3 sky130_fd_pr__nfet_01v8}} m1 {{x1 sky130_fd_pr__nfet_01v8}} ms {{x5 sky130_fd_pr__nfet_01v8}} cb {{x6 sky130_fd_pr__cap_mim_m3_1}}}
-
-test mb-probes-no-mim {a netlist without the booster MIM fails} -body {
-    mb::probes [string map {"X6 boost vss" "X6 gate vss"} $netlist]
-} -returnCodes error -match glob -result {*no cb device*}
-
-test mb-width {MB width summed over its fingers, and scaled} -body {
-    list [mb::width $netlist] [mb::width [mb::scale $netlist 2.0]]
-} -result {8.0 16.0}
-
 test mb-deck-probes {the deck asks for every finger} -body {
-    set deck [split [mb::deck header.spice $netlist shape.data] \n]
+    set deck [split [mb::deck header.spice $netlist $probes shape.data] \n]
     list \
         [expr {[lsearch -exact $deck {let probe = @m.xdut.xcore.xrgc.x3.msky130_fd_pr__nfet_01v8[vdsat]}] >= 0}] \
         [expr {[lsearch -exact $deck {let probe = @c.xdut.xcore.xrgc.x6.c1[capacitance]}] >= 0}] \
         [expr {[lsearch -glob $deck "let mb_na = *x0.msky130_fd_pr__nfet_01v8^2 + *x3.msky130_fd_pr__nfet_01v8^2)*"] >= 0}]
 } -result {1 1 1}
+
+test mb-deck-cells {the netlist and the parent's wiring in place of the parent} -body {
+    set deck [split [mb::deck header.spice $netlist $probes shape.data] \n]
+    list [lrange $deck 0 2] \
+        [llength [lsearch -all -regexp $deck {^\.subckt oshtia_(core|rx) }]] \
+        [lsearch -all -inline -regexp $deck {^\.include}]
+} -result [list \
+    {{mb sweep point} {.include header.spice} {* rgc_input as an extraction would give it, MB in two fingers, the second one}} 2 \
+    [list {.include header.spice} ".include $root/benches/board.inc" ".include $root/benches/supply.inc"]]
 
 # One transistor's operating point, zero where not given
 proc fet {args} {
@@ -82,7 +113,7 @@ proc fet {args} {
 
 proc op_log {skip value} {
     set lines {}
-    dict for {role devices} [mb::probes $::netlist] {
+    dict for {role devices} $::probes {
         set params [expr {$role eq "cb" ? {capacitance} : $mb::fet_params}]
         foreach device $devices {
             foreach param $params {
@@ -98,16 +129,16 @@ proc op_log {skip value} {
 }
 
 test mb-read-op {operating point read back by role, device and parameter} -body {
-    set op [mb::read_op "Note: noise\n[op_log {} 1.5E-05]\nin_na = 329" [mb::probes $netlist]]
+    set op [mb::read_op "Note: noise\n[op_log {} 1.5E-05]\nin_na = 329" $probes]
     list [dict keys [dict get $op mb]] [dict get $op mb x3 gm] [dict get $op node v boost]
 } -result {{x0 x3} 1.5E-05 1.4}
 
 test mb-read-op-missing {a missing parameter fails} -body {
-    mb::read_op [op_log {op mb x3 vdsat = 0.05} 0.05] [mb::probes $netlist]
+    mb::read_op [op_log {op mb x3 vdsat = 0.05} 0.05] $probes
 } -returnCodes error -match glob -result {*no op mb x3 vdsat*}
 
 test mb-read-op-garbled {a value that is not a number fails} -body {
-    mb::read_op [op_log {} nan] [mb::probes $netlist]
+    mb::read_op [op_log {} nan] $probes
 } -returnCodes error -match glob -result {*is 'nan', not a number*}
 
 set stage [dict create \
@@ -226,5 +257,33 @@ test mb-main-temperature {no corner temperature fails} -setup {
     foreach name [array names ::env SIGNOFF_*] {unset ::env($name)}
     array set ::env $saved
 } -returnCodes error -match glob -result {*SIGNOFF_TEMP is not set*}
+
+test mb-main-no-netlist {a netlist that can't be read fails} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name {SIGNOFF_HEADER SIGNOFF_DIR} {
+        set ::env($name) unused
+    }
+    set ::env(SIGNOFF_TEMP) 27
+    set ::env(SIGNOFF_NETLIST) [file join $here cases no_such.spice]
+} -body {
+    mb::main
+} -cleanup {
+    foreach name [array names ::env SIGNOFF_*] {unset ::env($name)}
+    array set ::env $saved
+} -returnCodes error -match glob -result {cannot read */no_such.spice}
+
+test mb-main-included {rgc_input behind an include fails, because it could not be scaled} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name {SIGNOFF_HEADER SIGNOFF_DIR} {
+        set ::env($name) unused
+    }
+    set ::env(SIGNOFF_TEMP) 27
+    set ::env(SIGNOFF_NETLIST) [file join $here cases included_cells.spice]
+} -body {
+    mb::main
+} -cleanup {
+    foreach name [array names ::env SIGNOFF_*] {unset ::env($name)}
+    array set ::env $saved
+} -returnCodes error -result {MB (nfet, drain boost, gate sense, source vss): no cell rgc_input in the netlist}
 
 cleanupTests

@@ -27,7 +27,7 @@ test terminals-schematic {every signature finds its one schematic device} -body 
         lappend found $label [terminals::device $netlist $cell $label]
     }
     set found
-} -result {M1 xm1 MB xmb MS xms MP xmp M2 xm2 M3 xm3 M3P xm3p M4 xm4 M3K xm3k RF xrf\
+} -result {M1 xm1 MB xmb MS xms MP xmp CB xcb M2 xm2 M3 xm3 M3P xm3p M4 xm4 M3K xm3k RF xrf\
     M1 xm1 M2 xm2 M3 xm3 M1 xm1 M2 xm2 M3 xm3}
 
 test terminals-swapped {drain and source swapped, and a swapped resistor} -body {
@@ -43,6 +43,26 @@ test terminals-fingers {MS in three fingers, one in upper case, one swapped} -bo
 test terminals-fingers-resistor {RF as a fixed-width variant and a plain one} -body {
     terminals::find $extracted fb_amp RF res_high_po {fb out}
 } -result {x0 x7}
+
+test terminals-mim {a MIM by its two ends, either way round} -body {
+    set netlist [terminals::parse [join {
+        ".subckt rgc_input boost sense vss"
+        "x0 vss boost sky130_fd_pr__cap_mim_m3_1 w=45 l=10"
+        "x1 boost sense sky130_fd_pr__cap_mim_m3_1 w=45 l=45"
+        "x2 boost vss sky130_fd_pr__cap_mim_m3_1 w=45 l=35"
+        ".ends"} \n]]
+    terminals::device $netlist rgc_input CB
+} -result {x0 x2}
+
+test terminals-mim-missing {a missing MIM fails with its name and ends} -body {
+    set netlist [terminals::parse ".subckt rgc_input boost sense vss\nx1 boost sense\
+        sky130_fd_pr__cap_mim_m3_1 w=45 l=45\n.ends"]
+    terminals::device $netlist rgc_input CB
+} -returnCodes error -result {CB (cap_mim_m3_1, ends boost and vss) not found in rgc_input}
+
+test terminals-mim-garbled {a MIM with three nodes fails} -body {
+    terminals::parse ".subckt a x y\nx1 x y y sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n.ends"
+} -returnCodes error -match glob -result {line 2: garbled line: *}
 
 test terminals-continued {nodes and parameters on continuation lines} -body {
     set instances [dict get $extracted rgc_input instances]

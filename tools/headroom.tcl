@@ -2,6 +2,7 @@
 # signal path found by its terminals
 
 source [file join [file dirname [file normalize [info script]]] terminals.tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval headroom {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,41 +16,6 @@ namespace eval headroom {
         s2d       {M1 M2 M3}
         la_stage  {M1 M2 M3}
     }
-}
-
-# The deck with the sign-off cells in place of cells/oshtia_rx.spice. The
-# parent's own lines stay and its includes of the leaf cells go, as signoff
-# does for a deck. Only the device listing may be missing, because it is
-# written into the run folder.
-proc headroom::compose {deck header netlist} {
-    variable root
-    variable fingers
-    set parent [file normalize [file join $root cells oshtia_rx.spice]]
-    set lines [split $deck \n]
-    set result [list [lindex $lines 0]]
-    foreach line [lrange $lines 1 end] {
-        if {![regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> name]} {
-            lappend result $line
-            continue
-        }
-        set name [string trim $name {"'}]
-        set file [file normalize [file join $root benches $name]]
-        if {$file eq $parent} {
-            lappend result ".include $header" ".include $netlist"
-            foreach own [split [terminals::contents $parent] \n] {
-                if {![regexp -nocase {^\s*\.include\s} $own]} {
-                    lappend result $own
-                }
-            }
-        } elseif {$name eq $fingers} {
-            lappend result $line
-        } elseif {[file exists $file]} {
-            lappend result ".include $file"
-        } else {
-            error "benches/$name does not exist"
-        }
-    }
-    return [join $result \n]
 }
 
 # ngspice lines that set $devices to every finger of the signal path, named
@@ -123,8 +89,8 @@ proc headroom::main {} {
     set dir $::env(SIGNOFF_DIR)
     set cells $::env(SIGNOFF_NETLIST)
     set deck [file join $dir headroom.sp]
-    write $deck [compose [terminals::contents [file join $root benches headroom.sp]] \
-        $::env(SIGNOFF_HEADER) $cells]
+    write $deck [deck::compose [terminals::contents [file join $root benches headroom.sp]] \
+        $::env(SIGNOFF_HEADER) ".include $cells" $fingers]
 
     set netlist [terminals::load $deck -deck]
     set netlist [terminals::load $cells -into $netlist -follow [file dirname $cells]]

@@ -1,9 +1,11 @@
 # MB width sweep: input noise of the tia and converter against the booster width
 
+source [file join [file dirname [file normalize [info script]]] terminals.tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+
 namespace eval mb {
     # The narrow end is the kit's least finger width (0.42 um) at MB's four fingers.
     variable scales {0.09 0.125 0.18 0.25 0.35 0.5 0.7 1.0 1.4 2.0 2.8 4.0 5.6 8.0 16.0 32.0 64.0}
-    variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # board photodiode, wire loads on the input (cw_in, cwi) and on M1's gate (cwg)
     variable photodiode 1e-12
@@ -11,92 +13,73 @@ namespace eval mb {
     variable gate_wires 5e-15
 
     variable fet_params {gm gds id vds vdsat cgg cgs cgd cgb cgso cgdo capbd}
+
+    # roles of the noise model and their labels in the signature table
+    variable roles {mb MB m1 M1 ms MS cb CB}
 }
 
-# Lines of rgc_input whose first terminals and model match the glob patterns
-proc mb::search {netlist terminals model} {
-    set inside 0
-    set found {}
-    set index 0
-    set count [llength $terminals]
-    foreach line [split $netlist \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq "rgc_input"}]
-        } elseif {[string match .ends* [lindex $words 0]]} {
-            set inside 0
-        } elseif {$inside && [string match x* [lindex $words 0]]
-                && [llength $words] > $count + 1
-                && [string match $model [lindex $words $count+1]]} {
-            set matched 1
-            foreach pattern $terminals word [lrange $words 1 $count] {
-                if {![string match $pattern $word]} {
-                    set matched 0
-                }
-            }
-            if {$matched} {
-                lappend found $index
-            }
-        }
-        incr index
-    }
-    return $found
-}
-
-# Every device of rgc_input with drain boost, gate sense and source vss is MB,
-# so that the search holds for an extracted netlist with its fingers apart.
-proc mb::find {netlist} {
-    set found [search $netlist {boost sense vss *} *nfet*]
-    if {[llength $found] == 0} {
-        error "mb_sweep: no device with drain boost, gate sense and source vss in rgc_input"
-    }
-    return $found
-}
-
-# Instance names and models of the devices that the noise model reads
-proc mb::probes {netlist} {
-    set lines [split $netlist \n]
-    set roles [dict create \
-        mb {{boost sense vss *} *nfet*} \
-        m1 {{x gate in *} *nfet*} \
-        ms {{in * * *} *nfet*} \
-        cb {{boost vss} *cap_mim*}]
+# Instance names and models of the devices that the noise model reads, by
+# role, every finger
+proc mb::probes {cells} {
+    variable roles
     set probes {}
-    dict for {role pattern} $roles {
-        set found [search $netlist {*}$pattern]
-        if {[llength $found] == 0} {
-            error "mb_sweep: no $role device ([join [lindex $pattern 0]]) in rgc_input"
-        }
-        foreach index $found {
-            set words [regexp -all -inline {\S+} [string tolower [lindex $lines $index]]]
-            set model [lindex $words [llength [lindex $pattern 0]]+1]
-            dict lappend probes $role [list [lindex $words 0] $model]
+    foreach {role label} $roles {
+        foreach name [terminals::device $cells rgc_input $label] {
+            dict lappend probes $role [list $name [terminals::model $cells rgc_input $name]]
         }
     }
     return $probes
 }
 
-# Total MB width in um
-proc mb::width {netlist} {
-    set lines [split $netlist \n]
-    set total 0.0
-    foreach index [find $netlist] {
-        if {![regexp -nocase {\sw=([-+0-9.eE]+)(\s|$)} [lindex $lines $index] -> value]} {
-            error "mb_sweep: MB line without a width: [lindex $lines $index]"
+# Line indices of the named instances of rgc_input, continuation lines
+# included, as index -> name
+proc mb::owned {netlist names} {
+    set owned {}
+    set cell ""
+    set owner ""
+    set index -1
+    foreach line [split $netlist \n] {
+        incr index
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq "" || [string index $first 0] eq "*"} {
+            continue
         }
-        set total [expr {$total + $value}]
+        if {$first eq ".subckt"} {
+            set cell [lindex $words 1]
+            set owner ""
+        } elseif {[string match .ends* $first]} {
+            set cell ""
+            set owner ""
+        } elseif {[string index $first 0] ne "+"} {
+            set owner $first
+        }
+        if {$cell eq "rgc_input" && $owner in $names} {
+            dict set owned $index $owner
+        }
     }
-    return $total
+    return $owned
 }
 
-# Width and junction sizes scale together; perimeters are scaled as well,
+# Words of an instance line without its comment. A continuation's plus sign
+# is split off, so that "+w=4" is read as well.
+proc mb::words {line} {
+    regsub {(^|\s)\$.*} $line {} line
+    regsub {^\s*\+} $line {+ } line
+    return [terminals::words $line]
+}
+
+# Width and junction sizes scale together. Perimeters are scaled as well,
 # which overstates them a little for narrow fingers.
-proc mb::scale {netlist scale} {
+proc mb::scale {netlist names scale} {
     set lines [split $netlist \n]
-    foreach index [find $netlist] {
+    dict for {index name} [owned $netlist $names] {
         set words {}
-        foreach word [regexp -all -inline {\S+} [lindex $lines $index]] {
-            if {[regexp -nocase {^(w|ad|as|pd|ps)=([-+0-9.eE]+)$} $word -> key value]} {
+        foreach word [words [lindex $lines $index]] {
+            if {[regexp -nocase {^(w|ad|as|pd|ps)=(.*)$} $word -> key value]} {
+                if {![is_number $value]} {
+                    error "$name has $key=$value, not a number"
+                }
                 set word "$key=[format %.6g [expr {$value * $scale}]]"
             }
             lappend words $word
@@ -106,12 +89,40 @@ proc mb::scale {netlist scale} {
     return [join $lines \n]
 }
 
+# Total width of the named instances in um
+proc mb::width {netlist names} {
+    set lines [split $netlist \n]
+    set widths {}
+    dict for {index name} [owned $netlist $names] {
+        foreach word [words [lindex $lines $index]] {
+            if {![regexp -nocase {^w=(.*)$} $word -> value]} {
+                continue
+            }
+            if {![is_number $value]} {
+                error "$name has w=$value, not a number"
+            }
+            if {[dict exists $widths $name]} {
+                error "$name has two widths"
+            }
+            dict set widths $name $value
+        }
+    }
+    set total 0.0
+    foreach name $names {
+        if {![dict exists $widths $name]} {
+            error "$name in rgc_input has no width"
+        }
+        set total [expr {$total + [dict get $widths $name]}]
+    }
+    return $total
+}
+
 # Ratio of the chosen width's noise to the sweep's least
 proc mb::ratio {noise} {
     set chosen [dict get $noise 1.0]
     set least [tcl::mathfunc::min {*}[dict values $noise]]
     if {$least <= 0} {
-        error "mb_sweep: noise of $least is not a noise"
+        error "noise of $least is not a noise"
     }
     return [expr {$chosen / $least}]
 }
@@ -125,24 +136,9 @@ proc mb::least {values} {
         }
     }
     if {$best eq ""} {
-        error "mb_sweep: nothing to pick the least from"
+        error "nothing to pick the least from"
     }
     return $best
-}
-
-# The parent's wiring without its includes, which the netlist replaces
-proc mb::parent {} {
-    variable root
-    set channel [open [file join $root cells oshtia_rx.spice]]
-    set text [read $channel]
-    close $channel
-    set kept {}
-    foreach line [split $text \n] {
-        if {![string match -nocase .include* [string trim $line]]} {
-            lappend kept $line
-        }
-    }
-    return [join $kept \n]
 }
 
 # Operating point lines, "op ROLE NAME PARAM = VALUE"
@@ -173,12 +169,7 @@ proc mb::probe_lines {probes} {
     return $lines
 }
 
-proc mb::deck {header netlist shape} {
-    variable root
-    set board [file join $root benches board.inc]
-    set supply [file join $root benches supply.inc]
-    set probes [probes $netlist]
-
+proc mb::deck {header netlist probes shape} {
     # MB's own share of the noise, every finger, and its channel and flicker parts
     set shares {}
     foreach part {{} .id .1overf} {
@@ -191,13 +182,11 @@ proc mb::deck {header netlist shape} {
     }
     lassign $shares share thermal flicker
 
-    return [join [list \
+    set text [join [list \
         "mb sweep point" \
-        ".include $header" \
-        $netlist \
-        [parent] \
-        ".include $board" \
-        ".include $supply" \
+        ".include ../cells/oshtia_rx.spice" \
+        ".include board.inc" \
+        ".include supply.inc" \
         "ipd vpd in dc 5u ac 1" \
         "xdut in outp outn iref vdd 0 oshtia_rx" \
         ".control" \
@@ -220,6 +209,7 @@ proc mb::deck {header netlist shape} {
         "echo \"mb_flicker_na = \$&mb_flicker_na\"" \
         ".endc" \
         ".end"] \n]
+    return [::deck::compose $text $header $netlist]
 }
 
 proc mb::is_number {text} {
@@ -233,7 +223,7 @@ proc mb::read_op {log probes} {
     foreach {- role name param value} [regexp -all -inline -line \
             {^op (\S+) (\S+) (\S+) = (\S*)\s*$} $log] {
         if {![is_number $value]} {
-            error "mb_sweep: op $role $name $param is '$value', not a number"
+            error "op $role $name $param is '$value', not a number"
         }
         dict set op $role $name $param $value
     }
@@ -242,14 +232,14 @@ proc mb::read_op {log probes} {
         foreach device $devices {
             foreach param $params {
                 if {![dict exists $op $role [lindex $device 0] $param]} {
-                    error "mb_sweep: no op $role [lindex $device 0] $param in the log"
+                    error "no op $role [lindex $device 0] $param in the log"
                 }
             }
         }
     }
     foreach node {in boost vdd} {
         if {![dict exists $op node v $node]} {
-            error "mb_sweep: no op node v $node in the log"
+            error "no op node v $node in the log"
         }
     }
     return $op
@@ -258,7 +248,7 @@ proc mb::read_op {log probes} {
 # Gain of the chain against frequency, relative to 50 MHz, from wrdata
 proc mb::read_shape {path} {
     if {![file isfile $path]} {
-        error "mb_sweep: $path: no such file"
+        error "$path: no such file"
     }
     set channel [open $path]
     set text [read $channel]
@@ -272,21 +262,21 @@ proc mb::read_shape {path} {
             continue
         }
         if {[llength $fields] != 2} {
-            error "mb_sweep: $path line $number: 2 values expected, found [llength $fields]"
+            error "$path line $number: 2 values expected, found [llength $fields]"
         }
         foreach field $fields {
             if {![is_number $field]} {
-                error "mb_sweep: $path line $number: '$field' is not a number"
+                error "$path line $number: '$field' is not a number"
             }
         }
         lassign $fields frequency gain
         if {[llength $shape] && $frequency <= [lindex $shape end-1]} {
-            error "mb_sweep: $path line $number: frequency $frequency does not increase"
+            error "$path line $number: frequency $frequency does not increase"
         }
         lappend shape [expr {double($frequency)}] [expr {double($gain)}]
     }
     if {[llength $shape] < 4} {
-        error "mb_sweep: $path: fewer than two rows"
+        error "$path: fewer than two rows"
     }
     return $shape
 }
@@ -310,11 +300,11 @@ proc mb::booster {op kelvin} {
     set gm [total $op mb {$gm}]
     set id [total $op mb {$id}]
     if {$id <= 0 || $gm <= 0} {
-        error "mb_sweep: MB carries no current"
+        error "MB carries no current"
     }
     set rb [expr {([dict get $op node v vdd] - [dict get $op node v boost]) / $id}]
     if {$rb <= 0} {
-        error "mb_sweep: booster load of $rb Ohm"
+        error "booster load of $rb Ohm"
     }
 
     # M1's body is its source, so its gate to body capacitance also ends on the input
@@ -387,12 +377,12 @@ proc mb::simulate {deck path} {
     puts $channel $deck
     close $channel
     if {[catch {exec ngspice -b [file tail $path] 2>@1} log]} {
-        error "mb_sweep: ngspice failed on $path:\n$log"
+        error "ngspice failed on $path:\n$log"
     }
     set result {}
     foreach name {in_na mb_na mb_thermal_na mb_flicker_na} {
         if {![regexp -line "^$name = (\\S+)\\s*\$" $log -> value] || ![is_number $value]} {
-            error "mb_sweep: no $name figure from $path:\n$log"
+            error "no $name figure from $path:\n$log"
         }
         dict set result $name $value
     }
@@ -404,14 +394,16 @@ proc mb::main {} {
     variable scales
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
         if {![info exists ::env($name)]} {
-            error "mb_sweep: $name is not set"
+            error "$name is not set"
         }
     }
     set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
-    set channel [open $::env(SIGNOFF_NETLIST)]
-    set netlist [read $channel]
-    close $channel
-    set probes [probes $netlist]
+
+    # Includes are not followed, because MB is scaled in this text and a cell
+    # brought in by an include would stay at its own width.
+    set netlist [terminals::contents $::env(SIGNOFF_NETLIST)]
+    set probes [probes [terminals::load $::env(SIGNOFF_NETLIST)]]
+    set fingers [lmap device [dict get $probes mb] {lindex $device 0}]
 
     # the kit's reading options, one thread a run
     cd $::env(SIGNOFF_DIR)
@@ -427,12 +419,12 @@ proc mb::main {} {
         set path [file join $::env(SIGNOFF_DIR) mb_$tag.sp]
         set shape_path [file join $::env(SIGNOFF_DIR) shape_$tag.dat]
         file delete $shape_path
-        set scaled [scale $netlist $scale]
-        set result [simulate [deck $::env(SIGNOFF_HEADER) $scaled shape_$tag.dat] $path]
+        set scaled [scale $netlist $fingers $scale]
+        set result [simulate [deck $::env(SIGNOFF_HEADER) $scaled $probes shape_$tag.dat] $path]
         set op [read_op [dict get $result log] $probes]
         set booster [booster $op $kelvin]
         set shape [read_shape $shape_path]
-        set width [width $scaled]
+        set width [width $scaled $fingers]
 
         dict set noise $scale [dict get $result in_na]
         dict set full $width [referred $booster $shape 1]
@@ -459,7 +451,7 @@ proc mb::main {} {
 if {[info exists ::argv0]
         && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch mb::main message]} {
-        puts stderr $message
+        puts stderr "mb_sweep: $message"
         exit 1
     }
 }

@@ -3,33 +3,38 @@
 namespace eval terminals {
     # kit models and their terminal counts
     variable kinds {
-        nfet        {sky130_fd_pr__nfet_01v8 4}
-        pfet        {sky130_fd_pr__pfet_01v8 4}
-        res_high_po {sky130_fd_pr__res_high_po 3}
+        nfet         {sky130_fd_pr__nfet_01v8 4}
+        pfet         {sky130_fd_pr__pfet_01v8 4}
+        res_high_po  {sky130_fd_pr__res_high_po 3}
+        cap_mim_m3_1 {sky130_fd_pr__cap_mim_m3_1 2}
     }
+
+    # kinds named by their two ends, in either order
+    variable ended {res_high_po cap_mim_m3_1}
 
     # Every device that a bench needs, by cell. A MOS gives drain, gate and
     # source, and its body only where it sits in a well of its own, because an
-    # extraction may name the substrate otherwise (VSUBS). A resistor gives its
-    # two ends. A layout must label the internal nets named here (README,
-    # Devices by their terminals).
+    # extraction may name the substrate otherwise (VSUBS). A resistor or a MIM
+    # gives its two ends. A layout must label the internal nets named here
+    # (README, Devices by their terminals).
     variable signatures {
-        rgc_input M1  nfet        {x gate in in}
-        rgc_input MB  nfet        {boost sense vss}
-        rgc_input MS  nfet        {in nf sms}
-        rgc_input MP  pfet        {x pg vdd}
-        fb_amp    M2  nfet        {vdd x n2 n2}
-        fb_amp    M3  nfet        {n3 n2 vss}
-        fb_amp    M3P pfet        {n3 g3p vdd}
-        fb_amp    M4  pfet        {vss n3 out out}
-        fb_amp    M3K nfet        {n3 gk vss}
-        fb_amp    RF  res_high_po {out fb}
-        s2d       M1  nfet        {outp in tail}
-        s2d       M2  nfet        {outn ref tail}
-        s2d       M3  nfet        {tail nlow vss}
-        la_stage  M1  nfet        {outn inp tail}
-        la_stage  M2  nfet        {outp inn tail}
-        la_stage  M3  nfet        {tail nbias vss}
+        rgc_input M1  nfet         {x gate in in}
+        rgc_input MB  nfet         {boost sense vss}
+        rgc_input MS  nfet         {in nf sms}
+        rgc_input MP  pfet         {x pg vdd}
+        rgc_input CB  cap_mim_m3_1 {boost vss}
+        fb_amp    M2  nfet         {vdd x n2 n2}
+        fb_amp    M3  nfet         {n3 n2 vss}
+        fb_amp    M3P pfet         {n3 g3p vdd}
+        fb_amp    M4  pfet         {vss n3 out out}
+        fb_amp    M3K nfet         {n3 gk vss}
+        fb_amp    RF  res_high_po  {out fb}
+        s2d       M1  nfet         {outp in tail}
+        s2d       M2  nfet         {outn ref tail}
+        s2d       M3  nfet         {tail nlow vss}
+        la_stage  M1  nfet         {outn inp tail}
+        la_stage  M2  nfet         {outp inn tail}
+        la_stage  M3  nfet         {tail nbias vss}
     }
 }
 
@@ -225,7 +230,8 @@ proc terminals::instance {words} {
 
 # "MS (nfet, drain in, gate nf, source sms)" for messages
 proc terminals::describe {label kind nets} {
-    if {$kind eq "res_high_po"} {
+    variable ended
+    if {$kind in $ended} {
         return "$label ($kind, ends [join $nets { and }])"
     }
     set text "$label ($kind, drain [lindex $nets 0], gate [lindex $nets 1],\
@@ -236,9 +242,10 @@ proc terminals::describe {label kind nets} {
     return "$text)"
 }
 
-# Drain and source are interchangeable, as are the ends of a resistor
+# Drain and source are interchangeable, as are the ends of a resistor or a MIM
 proc terminals::matches {kind nodes nets} {
-    if {$kind eq "res_high_po"} {
+    variable ended
+    if {$kind in $ended} {
         set ends [lrange $nodes 0 1]
         return [expr {$ends eq $nets || $ends eq [lreverse $nets]}]
     }
@@ -257,10 +264,11 @@ proc terminals::matches {kind nodes nets} {
 # Every instance in cell whose terminals match, all fingers
 proc terminals::find {cells cell label kind nets} {
     variable kinds
+    variable ended
     if {![dict exists $kinds $kind]} {
         error "$label: unknown device type $kind"
     }
-    set count [expr {$kind eq "res_high_po" ? 2 : 3}]
+    set count [expr {$kind in $ended ? 2 : 3}]
     if {[llength $nets] != $count && !($count == 3 && [llength $nets] == 4)} {
         error "$label: a $kind signature has [llength $nets] nets"
     }

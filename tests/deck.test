@@ -1,0 +1,53 @@
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here .. tools deck.tcl]
+
+set parent {title
+.include ../cells/oshtia_rx.spice
+.include board.inc
+r1 a 0 1k
+.end}
+
+test deck-headroom {sign-off cells in, the parent's wiring kept, includes made whole} -body {
+    set lines [split [deck::compose [terminals::contents [file join $root benches headroom.sp]] \
+        /run/header.spice ".include /run/cells.spice" headroom_devices.inc] \n]
+    list [lindex $lines 0] [lrange $lines 1 2] \
+        [llength [lsearch -all -regexp $lines {^\.subckt oshtia_(core|rx) }]] \
+        [lsearch -all -inline -regexp $lines {^\.include .*(bias.spice|\.inc)$}]
+} -result [list \
+    {oshtia headroom: least VDS - VDSAT in the signal path, dark to full light} \
+    {{.include /run/header.spice} {.include /run/cells.spice}} 2 \
+    [list ".include $root/benches/board.inc" ".include $root/benches/supply.inc" \
+        ".include headroom_devices.inc"]]
+
+test deck-inline {a netlist given as text goes where the parent was, ahead of its wiring} -body {
+    set lines [split [deck::compose $parent /run/header.spice "* cells\n.subckt a x\n.ends a"] \n]
+    list [lrange $lines 0 5] [lsearch -all -inline -regexp $lines {^\.include}] \
+        [lrange $lines end-1 end]
+} -result [list \
+    {title {.include /run/header.spice} {* cells} {.subckt a x} {.ends a}\
+        {* oshtia_rx: one receiver channel, leaf blocks and estimated wire loads}} \
+    [list {.include /run/header.spice} ".include $root/benches/board.inc"] \
+    {{r1 a 0 1k} .end}]
+
+test deck-quoted {a quoted include in upper case is the parent too} -body {
+    set text [string map {".include ../cells/oshtia_rx.spice" {.INCLUDE "../cells/oshtia_rx.spice"}} $parent]
+    lrange [split [deck::compose $text /run/header.spice "* cells"] \n] 1 2
+} -result {{.include /run/header.spice} {* cells}}
+
+test deck-local {a local include stays as written} -body {
+    set text [string map {board.inc devices.inc} $parent]
+    lsearch -all -inline -regexp [split [deck::compose $text h.spice "" {devices.inc}] \n] {^\.include}
+} -result {{.include h.spice} {.include devices.inc}}
+
+test deck-not-local {the same include, not named local, fails} -body {
+    deck::compose [string map {board.inc devices.inc} $parent] h.spice ""
+} -returnCodes error -result {benches/devices.inc does not exist}
+
+test deck-missing {an include that does not exist fails} -body {
+    deck::compose "title\n.include nothing.inc\n.end" /run/header.spice ""
+} -returnCodes error -result {benches/nothing.inc does not exist}
+
+cleanupTests

@@ -1,0 +1,42 @@
+# Bench decks on the sign-off cells
+
+source [file join [file dirname [file normalize [info script]]] terminals.tcl]
+
+namespace eval deck {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# A deck of benches/ with the sign-off cells in place of cells/oshtia_rx.spice.
+# cells is the text that brings them in, an include of the netlist or the
+# netlist itself. The parent's own lines stay and its includes of the leaf
+# cells go, as signoff does for a deck. Every other include is made whole,
+# except those in local, which the bench writes into its run folder.
+proc deck::compose {text header cells {local {}}} {
+    variable root
+    set parent [file normalize [file join $root cells oshtia_rx.spice]]
+    set lines [split $text \n]
+    set result [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        if {![regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> name]} {
+            lappend result $line
+            continue
+        }
+        set name [string trim $name {"'}]
+        set file [file normalize [file join $root benches $name]]
+        if {$file eq $parent} {
+            lappend result ".include $header" $cells
+            foreach own [split [terminals::contents $parent] \n] {
+                if {![regexp -nocase {^\s*\.include\s} $own]} {
+                    lappend result $own
+                }
+            }
+        } elseif {$name in $local} {
+            lappend result $line
+        } elseif {[file exists $file]} {
+            lappend result ".include $file"
+        } else {
+            error "benches/$name does not exist"
+        }
+    }
+    return [join $result \n]
+}

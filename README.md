@@ -136,8 +136,8 @@ peak-to-peak spread of the zero crossings against the bit grid. The `rin` figure
 impedance looking into the receiver's input, without the photodiode, taken through a 0 V
 source between the board and the input pin.
 
-`mb_sweep` finds MB by its terminals (drain `boost`, gate `sense`, source `vss`), and M1,
-MS and the booster MIM in the same way, so it also serves an extracted netlist. Each width
+`mb_sweep` finds MB, M1, MS and the booster MIM by their terminals, like the other
+benches below, and scales every finger of MB by its instance name. Each width
 prints its input noise, MB's share of it, the booster term of the RGC noise equation for
 the booster as built and at full bandwidth, and the VDS - VDSAT of MS, M1 and MB. The two
 optima are the widths where that equation is least. `doc/design_notes.md` gives the
@@ -155,12 +155,12 @@ to the total noise within 1 %.
 
 An extracted netlist keeps the cell's name and ports but is flat, numbers its devices
 afresh (X0, X1, ...), can split a device into several finger instances and can swap the
-drain and source of a MOS. The benches that need single devices, `noise` for its shares
-and `headroom` for the signal path, therefore find them by the nets on their terminals
-with `tools/terminals.tcl` and take every instance that matches. `noise` reads the cells
-that signoff writes beside its deck (`cells.spice`) in its post script. `headroom` is a
-command bench, because its deck has to name the devices before it runs.
-`tools/headroom.tcl` writes the finger list into the run folder as
+drain and source of a MOS. The benches that need single devices, `noise` for its shares,
+`headroom` for the signal path and `mb_sweep` for the booster, therefore find them by the
+nets on their terminals with `tools/terminals.tcl` and take every instance that matches.
+`noise` reads the cells that signoff writes beside its deck (`cells.spice`) in its post
+script. `headroom` is a command bench, because its deck has to name the devices before it
+runs. `tools/headroom.tcl` writes the finger list into the run folder as
 `headroom_devices.inc` and runs `benches/headroom.sp` on the sign-off cells in place of
 the schematic ones. A device that is not found stops the run with its signature, for
 example `noise: MS (nfet, drain in, gate nf, source sms) not found in rgc_input`.
@@ -171,6 +171,7 @@ example `noise: MS (nfet, drain in, gate nf, source sms) not found in rgc_input`
 | `rgc_input` | MB | nfet | `boost` | `sense` | `vss` | any |
 | `rgc_input` | MS | nfet | `in` | `nf` | `sms` | any |
 | `rgc_input` | MP | pfet | `x` | `pg` | `vdd` | any |
+| `rgc_input` | CB | cap_mim_m3_1 | ends `boost` and `vss` | | | |
 | `fb_amp` | M2 | nfet | `vdd` | `x` | `n2` | `n2` |
 | `fb_amp` | M3 | nfet | `n3` | `n2` | `vss` | any |
 | `fb_amp` | M3P | pfet | `n3` | `g3p` | `vdd` | any |
@@ -184,9 +185,9 @@ example `noise: MS (nfet, drain in, gate nf, source sms) not found in rgc_input`
 | `la_stage` | M2 | nfet | `outp` | `inn` | `tail` | any |
 | `la_stage` | M3 | nfet | `tail` | `nbias` | `vss` | any |
 
-Drain and source may come either way round, and so may the ends of RF. The body is
-checked only where the device sits in a well of its own, because an extraction can name
-the substrate otherwise (`VSUBS`). A layout must label these internal nets, which the
+Drain and source may come either way round, and so may the ends of RF and CB. The body
+is checked only where the device sits in a well of its own, because an extraction can
+name the substrate otherwise (`VSUBS`). A layout must label these internal nets, which the
 signatures need beside the ports:
 
 | Cell | Internal nets |
@@ -196,13 +197,20 @@ signatures need beside the ports:
 | `s2d` | `tail`, `ref`, `nlow` |
 | `la_stage` | `tail` |
 
+Both command benches build their decks with `tools/deck.tcl`, which puts the sign-off
+cells and the parent's own wiring where a bench deck includes `cells/oshtia_rx.spice`.
+`mb_sweep` reads the cells as text, because it rewrites MB's width in them, and does not
+follow includes. Once `rgc_input` is drawn and signoff brings in its extracted netlist
+through an include, `mb_sweep` stops with `no cell rgc_input in the netlist` until it
+reads that file too.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, and the parent |
 | `benches/` | ngspice decks, board includes, the generated PRBS7 stimulus |
-| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the noise ranking, the headroom bench, the crossings run and report |
+| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report |
 | `tests/` | tcltest suites (`tests/all.tcl`), their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `doc/` | design review, design notes |
