@@ -36,7 +36,7 @@ xcc nc vdd nc vss sky130_fd_pr__nfet_01v8 w=90 l=2 nf=10 ad=13.05 as=15.66 pd=92
 * output follower
 * PMOS so that the output can sit at X, inside the converter window, with its body at
 * the source.
-xm4 vss n3 out out sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98 $ wide, keeps M3 saturated at full light
+xm4 vss n3 out out sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58 $ wide, keeps M3 saturated at full light
 xr4 vdd out vss sky130_fd_pr__res_high_po w=2.85 l=6.63 $ 900 Ohm pull-up
 
 * feedback

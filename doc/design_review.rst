@@ -134,7 +134,7 @@ eased to close a case.
        MS has 21 mV; at ss, 1.89 V, -40 C, M3K has 42 mV and the TIA loop 49
        degrees with 1.4 dB of peaking.
      - high
-     - MP sources less excess current over MS, M4 is 800 um, M3K runs at
+     - MP sources less excess current over MS, M4 is 1000 um, M3K runs at
        0.8 uA/um, MS and its masters are twice as wide, and the TIA
        compensation is 1.35 pF (``doc/design_notes.md``, crossings and the noise
        margin). The least margin at any crossing is now 55 mV and the least TIA

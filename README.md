@@ -100,14 +100,67 @@ photocurrent:
 
 | Node | tt, dark | tt, 500 uA | ss_cold, dark | ss_cold, 500 uA | ff_hot, dark | ff_hot, 500 uA |
 |---|---|---|---|---|---|---|
-| input (VGS of MB) | 0.655 | 0.665 | 0.703 | 0.715 | 0.583 | 0.596 |
-| gate of M1 | 1.401 | 1.333 | 1.497 | 1.437 | 1.272 | 1.192 |
-| X | 1.362 | 1.375 | 1.477 | 1.490 | 1.225 | 1.237 |
-| TIA output | 1.289 | 1.049 | 1.425 | 1.160 | 1.136 | 0.922 |
-| converter output | 1.410 | 1.418 | 1.302 | 1.311 | 1.520 | 1.528 |
+| input (VGS of MB) | 0.655 | 0.665 | 0.703 | 0.715 | 0.583 | 0.595 |
+| gate of M1 | 1.401 | 1.334 | 1.498 | 1.438 | 1.273 | 1.194 |
+| X | 1.358 | 1.372 | 1.473 | 1.488 | 1.219 | 1.234 |
+| TIA output | 1.321 | 1.034 | 1.460 | 1.144 | 1.163 | 0.907 |
+| converter output | 1.408 | 1.417 | 1.300 | 1.311 | 1.519 | 1.527 |
 
-X is highest at ss_cold, where it leaves MP 0.22 V of the 1.71 V supply. The least
-VDS - VDSAT there is MP's, 67 mV.
+X is highest at ss_cold, where it leaves MP 0.24 V of the 1.71 V supply. The least
+VDS - VDSAT there is MP's, 69 mV. The TIA output falls by 0.3 V from dark to 500 uA,
+because RF is 600 Ohm, and it is lowest at ff_hot, where the converter tail and, through
+M4, the gain stage's drain n3 need it.
+
+### Frozen devices of the RGC core
+
+The sizes of `rgc_input` and `fb_amp` below are the ones that the layout follows. Every
+nfet not named otherwise sits in the p-well at `vss` and every pfet in an n-well at `vdd`.
+Three devices have wells of their own: M1's p-well is at `in`, M2's p-well at `n2`, and
+M4's n-well at `out`. The body of a res_high_po is the well under it, at `vss`. W is the
+total width of all fingers.
+
+`rgc_input`:
+
+| Device | Role | Type | W / L (um), fingers | Drain, gate, source | Body |
+|---|---|---|---|---|---|
+| xm1 | M1, common gate | nfet | 130 / 0.25, 26 | `x`, `gate`, `in` | `in` |
+| xmb | MB, booster | nfet | 20 / 0.15, 4 | `boost`, `sense`, `vss` | `vss` |
+| xrb | RB, booster load | res_high_po | 0.69 / 14.79 | `vdd`, `boost` | `vss` |
+| xcb | booster pole, 4 pF | cap_mim_m3_1 | 45 x 45 | `boost`, `vss` | |
+| xml | local master source | pfet | 38.8 / 1, 8 | `nloc`, `pbias`, `vdd` | `vdd` |
+| xmd | local master | nfet | 30 / 1, 6 | `nloc`, `nloc`, `sd` | `vss` |
+| xrd | master degeneration | res_high_po | 1.41 / 9.42 | `sd`, `vss` | `vss` |
+| xrn | bias filter, 80 kOhm | res_high_po | 0.35 / 79.4 | `nloc`, `nf` | `vss` |
+| xcn | bias filter, 8 pF | cap_mim_m3_1 | 63 x 63 | `nf`, `vss` | |
+| xms | MS, M1 bias sink | nfet | 210 / 1, 42 | `in`, `nf`, `sms` | `vss` |
+| xrs0 to xrs6 | MS degeneration, 7 units | res_high_po | 1.41 / 9.42 each | `sms`, `vss` | `vss` |
+| xmpn | MP reference sink | nfet | 60 / 1, 12 | `pgate`, `nf`, `spn` | `vss` |
+| xrpn0, xrpn1 | its degeneration, 2 units | res_high_po | 1.41 / 9.42 each | `spn`, `vss` | `vss` |
+| xmpm | MP master | pfet | 83.2 / 0.5, 16 | `pgate`, `pgate`, `vdd` | `vdd` |
+| xrpg | MP gate filter, 18 kOhm | res_high_po | 0.35 / 17.2 | `pgate`, `pg` | `vss` |
+| xcp | MP gate filter, 25 pF | pfet (MOS capacitor) | 240 / 18, 24 | `vdd`, `pg`, `vdd` | `vdd` |
+| xmp | MP, X load | pfet | 340 / 0.5, 68 | `x`, `pg`, `vdd` | `vdd` |
+
+`fb_amp`:
+
+| Device | Role | Type | W / L (um), fingers | Drain, gate, source | Body |
+|---|---|---|---|---|---|
+| xm2 | M2, input follower | nfet | 450 / 0.35, 90 | `vdd`, `x`, `n2` | `n2` |
+| xr2 | R2, follower load | res_high_po | 1.41 / 3.13 | `n2`, `vss` | `vss` |
+| xm3 | M3, gain stage | nfet | 80 / 0.5, 16 | `n3`, `n2`, `vss` | `vss` |
+| xm3p | M3P, class-AB pull-up | pfet | 300 / 0.35, 60 | `n3`, `g3p`, `vdd` | `vdd` |
+| xcac | M3P gate coupling, 5 pF | cap_mim_m3_1 | 50 x 50 | `g3p`, `n2` | |
+| xm3k | M3K, sink beside M3 | nfet | 120 / 1, 24 | `n3`, `gk`, `vss` | `vss` |
+| xm3q | M3K master source | pfet | 105 / 0.35, 21 | `gk`, `g3`, `vdd` | `vdd` |
+| xm3kd | M3K master | nfet | 120 / 1, 24 | `gk`, `gk`, `vss` | `vss` |
+| xm3n | M3P bias sink | nfet | 7 / 1, 1 | `g3`, `nbias`, `vss` | `vss` |
+| xm3m | M3P master | pfet | 75 / 0.35, 15 | `g3`, `g3`, `vdd` | `vdd` |
+| xrb | M3P bias feed, 55 kOhm | res_high_po | 0.35 / 54.3 | `g3`, `g3p` | `vss` |
+| xrz | compensation zero, 120 Ohm | res_high_po | 5.73 / 0.83 | `n3`, `nc` | `vss` |
+| xcc | compensation, 1.35 pF | nfet (MOS capacitor) | 90 / 2, 10 | `nc`, `vdd`, `nc` | `vss` |
+| xm4 | M4, output follower | pfet | 1000 / 0.15, 200 | `vss`, `n3`, `out` | `out` |
+| xr4 | R4, follower pull-up | res_high_po | 2.85 / 6.63 | `vdd`, `out` | `vss` |
+| xrf | RF, feedback, 600 Ohm | res_high_po | 1.41 / 1.41 | `out`, `fb` | `vss` |
 
 ## Benches
 
@@ -213,4 +266,4 @@ reads that file too.
 | `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report |
 | `tests/` | tcltest suites (`tests/all.tcl`), their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, the crossings report that `make crossings` writes |

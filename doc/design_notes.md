@@ -89,8 +89,12 @@ VDS - VDSAT at 500 uA. There the TIA output falls to 1.0 V at full light and M4 
 0.87 V of VSG at 1.5 mA, so n3 drops to 0.12 V. The output sat lower than it had to,
 because MP sourced 90 to 190 uA more than MS over the corners and that excess flows
 through RF as well. MP is now 340 um instead of 380 um (an excess of 20 to 110 uA), M4 is
-800 um, and M3K and its master run at 0.8 uA/um (120 um at L = 1 um). sf now reads
-55 mV. Two other cuts were tried and dropped. A pfet current source in place of the M4
+800 um, and M3K and its master run at 0.8 uA/um (120 um at L = 1 um). sf then read
+55 mV, but the first `make crossings` run after these changes found M3 at 43 mV at sf
+with 1.89 V, because the higher supply raises both the MP excess and M4's current. M4 is
+now 1000 um, which gives 71 mV at sf and 59 mV at sf with 1.89 V. A longer MP (L = 1 um
+at the same W/L, for less excess spread) was tried for that case and dropped: the larger
+capacitance on X raised the noise by 16 nA and left sf at 31 mV. Two other cuts were tried and dropped. A pfet current source in place of the M4
 pull-up R4 kept M4's current down at full light but peaked the TIA by up to 3.4 dB and
 raised the noise by 25 nA. A wider M3 (120 um) lowered X and the output with it, which
 took sf to 16 mV and the TIA margin to 41 degrees.
