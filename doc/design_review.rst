@@ -137,7 +137,7 @@ eased to close a case.
      - MP sources less excess current over MS, M4 is 1000 um, M3K runs at
        0.8 uA/um, MS and its masters are twice as wide, and the TIA
        compensation is 1.35 pF (``doc/design_notes.md``, crossings and the noise
-       margin). The least margin at any crossing is now 55 mV and the least TIA
+       margin). The least margin at any crossing is now 59 mV and the least TIA
        margin 50 degrees.
      - ``make crossings`` (``doc/crossings.md``, outside CI); in CI the rows
        ``headroom_supply`` and ``tia_loop_margin_supply`` at 1.71 and 1.89 V at
@@ -149,7 +149,8 @@ eased to close a case.
      - high
      - RF of 600 Ohm, a smaller MP excess, a wider converter pair and the
        stronger TIA compensation. The worst figure is 361 nA on the schematic.
-       The 450 MHz stretch bandwidth is now missed at three crossings.
+       The 450 MHz stretch bandwidth is now missed at ss_hot and at three
+       crossings.
      - ``noise`` prints the ten largest devices beside ``in_rms_na``; rows
        ``noise`` and ``noise_supply`` (1.71 and 1.89 V) at every corner in CI;
        ``make crossings``.

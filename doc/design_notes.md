@@ -117,9 +117,9 @@ smaller MP excess takes 5 % off MP's share. The converter pair is 288 um (was 19
 which gives more gm for the same current and lifts its tail margin from 48 mV to 67 mV at
 ff, 1.89 V, 125 C with high R and C, where the larger TIA swing had cost it. The stronger
 compensation removes the peaking that lifted the noise near 350 MHz. The worst figure is
-now 361 nA (ss, 1.71 V, 125 C, low R and C) and 357 nA at ff_hot. The price is bandwidth:
-the worst corner reads 439 MHz instead of 526 MHz, still above the 350 MHz row, and the
-450 MHz stretch row is now missed at three crossings and met at the five locked corners.
+now 361 nA (ss, 1.71 V, 125 C, low R and C) and 358 nA at ff_hot. The price is bandwidth:
+the worst crossing reads 430 MHz instead of 526 MHz, still above the 350 MHz row, and the
+450 MHz stretch row is now missed at ss_hot (440 MHz) and at three crossings.
 
 ## MB width and the booster bandwidth
 
