@@ -97,7 +97,9 @@ at the same W/L, for less excess spread) was tried for that case and dropped: th
 capacitance on X raised the noise by 16 nA and left sf at 31 mV. Two other cuts were tried and dropped. A pfet current source in place of the M4
 pull-up R4 kept M4's current down at full light but peaked the TIA by up to 3.4 dB and
 raised the noise by 25 nA. A wider M3 (120 um) lowered X and the output with it, which
-took sf to 16 mV and the TIA margin to 41 degrees.
+took sf to 16 mV and the TIA margin to 41 degrees. A larger pull-up R4 (1.35 kOhm, for
+less M4 current at full light) gained 15 mV at sf but left the TIA loop 44 degrees at
+ss, 1.89 V, -40 C.
 
 **Headroom of MS at ff, 1.71 V, 125 C, high R and C.** The input sits lowest there
 (0.55 V) and the degeneration drop is largest, so MS kept 21 mV. MS, its local master and the MP reference nfet are twice as wide (210 um, ratios
@@ -105,7 +107,8 @@ kept), which gives 73 mV.
 
 **TIA margin at ss, 1.89 V, -40 C.** The loop crossed at 520 MHz with 49 degrees and
 1.4 dB of peaking. The compensation capacitor is now 1.35 pF (was 1.2 pF), for 50 degrees
-or more at every crossing and 0.9 dB of peaking at the worst one.
+or more at every crossing and 0.9 dB of peaking at the worst one. 1.5 pF gave 55 degrees
+but only 396 MHz at ss, 1.71 V, 125 C with low R and C.
 
 **Noise 2 % under the limit.** `in_rms_na` was 392 nA at ff_hot and 397 nA at ss, 1.71 V,
 125 C with low R and C, which leaves nothing for the extracted core. MP (31 % of the noise
