@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus stimulus-check check test signoff eye crossings clean
+.PHONY: all stimulus stimulus-check check test signoff eye crossings layout clean
 
 all: stimulus
 
@@ -14,6 +14,16 @@ benches/prbs7.inc: tools/prbs.tcl
 
 test:
 	tclsh tests/all.tcl
+
+# RGC core drawn from the kit's generators, into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	$(MAGIC) layout/rgc_core.tcl > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
+	@for cell in rgc_input fb_amp; do \
+	  test -s build/layout/$$cell.gds || { echo "layout: no $$cell.gds"; tail -n 20 build/layout.log; exit 1; }; \
+	done
 
 # every configuration, each run's last line is its verdict
 signoff:

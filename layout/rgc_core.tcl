@@ -1,0 +1,299 @@
+# rgc_core.tcl: draws rgc_input and fb_amp in Magic, from the kit's device generators
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rgc_core.tcl
+#
+# Writes build/layout/CELL.gds. Floorplan of each block: one column of device
+# rows, each row one generator instance (or one half of a split device), and a channel of
+# vertical metal3 tracks on its left, one track a net. Every terminal leaves its row as a
+# horizontal metal2 stub to its net's track. Wells by rows inside one deep n-well with its
+# n-well ring (n+ ring to vdd), a p+ ring to vss outside.
+
+snap internal
+
+# ---------------------------------------------------------------- drawing primitives
+
+proc r {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# metal1 to metal2 via, centred, with landing pads
+proc v12 {x y {h 0.26}} {
+    set hh [expr {$h / 2.0}]
+    r m1 [expr {$x - 0.16}] [expr {$y - $hh - 0.03}] [expr {$x + 0.16}] [expr {$y + $hh + 0.03}]
+    r m2 [expr {$x - 0.16}] [expr {$y - $hh - 0.03}] [expr {$x + 0.16}] [expr {$y + $hh + 0.03}]
+    r via1 [expr {$x - 0.13}] [expr {$y - $hh}] [expr {$x + 0.13}] [expr {$y + $hh}]
+}
+
+# metal2 to metal3 via
+proc v23 {x y} {
+    r m2 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+    r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# metal3 to metal4 via
+proc v34 {x y} {
+    r m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    r m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# ---------------------------------------------------------------- channel of net tracks
+
+# Tracks are 0.4 um of metal3 at 0.8 um pitch, allocated left of the column in order of use.
+proc track {net} {
+    global TRK
+    if {![dict exists $TRK(x) $net]} {
+        set x [expr {$TRK(x0) - 0.8 * [dict size $TRK(x)]}]
+        dict set TRK(x) $net $x
+        dict set TRK(y) $net {}
+    }
+    return [dict get $TRK(x) $net]
+}
+
+# metal2 stub from (x, y) left to the net's track
+proc stub {net x y {h 0.34}} {
+    global TRK
+    set tx [track $net]
+    set hh [expr {$h / 2.0}]
+    r m2 [expr {$tx - 0.2}] [expr {$y - $hh}] $x [expr {$y + $hh}]
+    v23 $tx $y
+    dict lappend TRK(y) $net $y
+}
+
+# the tracks themselves, once every stub is known
+proc draw_tracks {} {
+    global TRK
+    dict for {net x} $TRK(x) {
+        set ys [lsort -real [dict get $TRK(y) $net]]
+        set y1 [expr {[lindex $ys 0] - 0.2}]
+        set y2 [expr {max([lindex $ys end] + 0.2, $y1 + 0.8)}]
+        r m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        set TRK(top,$net) $y2
+    }
+}
+
+# ---------------------------------------------------------------- devices
+
+# Places a generator device with its lower left corner at (x, y) and returns its bounding box.
+proc place {name gen x y params} {
+    box ${x}um ${y}um ${x}um ${y}um
+    eval magic::gencell sky130::$gen $name $params
+    select cell $name
+    set b [box values]
+    select clear
+    set s 0.005
+    return [list [expr {[lindex $b 0] * $s}] [expr {[lindex $b 1] * $s}] \
+                 [expr {[lindex $b 2] * $s}] [expr {[lindex $b 3] * $s}]]
+}
+
+# MOS row: the fingers' drains and sources strapped on metal2 (even diffusion strips to net
+# a, odd ones to net b), both gate contact rows tied on metal1 to a spine at the left.
+# type is nfet or pfet; w is the total width. Returns the row's top edge.
+proc mos {name type w l nf g a b x y} {
+    global ROWLEFT
+    set wf [expr {double($w) / $nf}]
+    set bb [place $name sky130_fd_pr__${type}_01v8 $x $y "w $wf l $l nf $nf guard 0"]
+    lassign $bb x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set p [expr {$l + 0.33}]
+    set hw [expr {$wf / 2.0}]
+    if {$type eq "nfet"} {set pad {0.16 0.39 0.145}} else {set pad {0.205 0.435 0.155}}
+    lassign $pad g1 g2 gh
+    # gate bars, top and bottom, and the spine
+    set gl [expr {$cx - ($nf - 1) * $p / 2.0 - $gh}]
+    set gr [expr {$cx + ($nf - 1) * $p / 2.0 + $gh}]
+    set sx [expr {$cx - $nf * $p / 2.0 - 0.5}]
+    r m1 [expr {$sx - 0.15}] [expr {$cy + $hw + $g1}] $gr [expr {$cy + $hw + $g2}]
+    r m1 [expr {$sx - 0.15}] [expr {$cy - $hw - $g2}] $gr [expr {$cy - $hw - $g1}]
+    r m1 [expr {$sx - 0.15}] [expr {$cy - $hw - $g2}] [expr {$sx + 0.15}] [expr {$cy + $hw + $g2}]
+    set gy [expr {$cy + $hw + ($g1 + $g2) / 2.0}]
+    v12 $sx $gy
+    stub $g [expr {$sx + 0.16}] $gy
+    # drain and source straps
+    set hb [expr {min(1.0, $wf / 4.0 - 0.2)}]
+    set ya [expr {$cy + $wf / 4.0}]
+    set yb [expr {$cy - $wf / 4.0}]
+    foreach {net yy par} [list $a $ya 0 $b $yb 1] {
+        set xs {}
+        for {set k $par} {$k <= $nf} {incr k 2} {
+            set xk [expr {$cx + ($k - $nf / 2.0) * $p}]
+            v12 $xk $yy [expr {$hb - 0.06}]
+            lappend xs $xk
+        }
+        set hh [expr {$hb / 2.0 + 0.03}]
+        r m2 [expr {$sx - 0.16}] [expr {$yy - $hh}] [expr {[lindex $xs end] + 0.16}] [expr {$yy + $hh}]
+        stub $net [expr {$sx - 0.16}] $yy [expr {$hb + 0.06}]
+    }
+    return $y2
+}
+
+# ---------------------------------------------------------------- taps, wells and rings
+
+# tap strip: diffusion, contacts, local interconnect and metal1; kind psd or nsd
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "psd"} {set c psc} else {set c nsc}
+    r $kind $x1 $y1 $x2 $y2
+    r $c [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    r li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+    r mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    r m1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+# a ring of four tap strips, w wide, around the box
+proc ring {kind x1 y1 x2 y2 w} {
+    tap $kind $x1 $y1 $x2 [expr {$y1 + $w}]
+    tap $kind $x1 [expr {$y2 - $w}] $x2 $y2
+    tap $kind $x1 $y1 [expr {$x1 + $w}] $y2
+    tap $kind [expr {$x2 - $w}] $y1 $x2 $y2
+}
+
+# port label on the net's track, at its top end
+proc pin {net} {
+    global TRK
+    set x [dict get $TRK(x) $net]
+    set y $TRK(top,$net)
+    box [expr {$x - 0.2}]um [expr {$y - 0.4}]um [expr {$x + 0.2}]um ${y}um
+    label $net c m3
+    port make
+}
+
+# metal2 from a ring's left side at (x, y) right to the net's track
+proc tie {net x y} {
+    global TRK
+    set tx [track $net]
+    r m2 [expr {$x - 0.16}] [expr {$y - 0.17}] [expr {$tx + 0.2}] [expr {$y + 0.17}]
+    v12 $x $y
+    v23 $tx $y
+    dict lappend TRK(y) $net $y
+}
+
+# tap strip tied at its right end to the net's track
+proc tapto {kind net x1 y1 x2 y2} {
+    tap $kind $x1 $y1 $x2 $y2
+    set ym [expr {($y1 + $y2) / 2.0}]
+    v12 [expr {$x2 - 0.3}] $ym
+    stub $net [expr {$x2 - 0.3}] $ym
+}
+
+# Poly resistor row: the kit's vertical resistor turned to lie along x, lower left at (x, y),
+# ends tied to nets a (left) and b (right). Its body sits on the well below, at vss.
+proc res {name w l a b x y} {
+    set wn [format %03.0f [expr {$w * 100}]]
+    set gen [dict get {035 0p35 069 0p69 141 1p41 285 2p85 573 5p73} $wn]
+    place $name sky130_fd_pr__res_high_po_$gen $x $y "w $w l $l guard 0"
+    select cell $name
+    rotate 90
+    move to ${x}um ${y}um
+    set b0 [box values]
+    select clear
+    lassign [lmap v $b0 {expr {$v * 0.005}}] x1 y1 x2 y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    if {$w >= 1.4} {
+        set ya [expr {$yc - $w / 2.0 + 0.35}]
+        set yb [expr {$yc + $w / 2.0 - 0.35}]
+    } else {
+        set ya $yc
+        set yb [expr {$yc + 0.9}]
+        r m1 [expr {$x2 - 1.16}] $yc [expr {$x2 - 0.84}] [expr {$yb + 0.16}]
+    }
+    v12 [expr {$x1 + 1.0}] $ya
+    stub $a [expr {$x1 + 1.0}] $ya
+    v12 [expr {$x2 - 1.0}] $yb
+    stub $b [expr {$x2 - 1.0}] $yb
+    return [expr {max($y2, $yb + 0.2)}]
+}
+
+# MIM capacitor row: n kit units of wu x wu side by side from (x, y), bottom plates merged on
+# metal3 and tied to net bot, top plates on a metal4 bar above, tied to net top
+proc mim {name wu n top bot x y} {
+    set pitch [expr {$wu + 1.86 + 1.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set bb [place ${name}_$i sky130_fd_pr__cap_mim_m3_1 [expr {$x + $i * $pitch}] $y "w $wu l $wu"]
+        lassign $bb x1 y1 x2 y2
+        # top plate centre: the unit is drawn about the plate, plus its bottom contact at right
+        set tc [expr {$x1 + 0.2 + $wu / 2.0}]
+        r m4 [expr {$tc - 0.5}] [expr {$y2 - 1.0}] [expr {$tc + 0.5}] [expr {$y2 + 1.3}]
+    }
+    # merge the bottom plates
+    r m3 $x $y1 $x2 $y2
+    # top bar, to a via stack left of the row
+    r m4 [expr {$x - 2.0}] [expr {$y2 + 0.4}] [expr {$x2 - 1.0}] [expr {$y2 + 1.3}]
+    v34 [expr {$x - 1.5}] [expr {$y2 + 0.85}]
+    v23 [expr {$x - 1.5}] [expr {$y2 + 0.85}]
+    stub $top [expr {$x - 1.5}] [expr {$y2 + 0.85}]
+    r m3 [expr {$x - 1.0}] $y1 $x [expr {$y1 + 1.6}]
+    v23 [expr {$x - 0.5}] [expr {$y1 + 0.8}]
+    stub $bot [expr {$x - 0.5}] [expr {$y1 + 0.8}]
+    return [expr {$y2 + 1.3}]
+}
+
+# ---------------------------------------------------------------- block frame
+
+# Starts a block: its tracks, ports first, and a column width wide right of the channel.
+proc begin {cell width nets} {
+    global TRK COL
+    load $cell -silent
+    array unset TRK
+    array set TRK {x {} y {} x0 0.0}
+    foreach n $nets { track $n }
+    set COL(cell) $cell
+    set COL(ports) $nets
+    set COL(x1) 3.0
+    set COL(x2) [expr {3.0 + $width}]
+    # deep n-well edges; rows start at y = 0
+    set COL(dl) [expr {[track [lindex [dict keys $TRK(x)] end]] - 3.0}]
+    set COL(dr) [expr {$COL(x2) + 2.5}]
+    set COL(db) -4.0
+}
+
+# n-well across the deep n-well, y1 to y2, merged with the ring at both sides
+proc nw {y1 y2} {
+    global COL
+    r nwell [expr {$COL(dl) - 0.4}] $y1 [expr {$COL(dr) + 0.4}] $y2
+}
+
+# Ends a block: deep n-well up to dtop with its n-well ring and n+ ring, p+ ring around all
+# up to top (rows above dtop stand outside the deep n-well), ties, tracks, ports, GDS.
+proc finish {dtop top} {
+    global COL TRK
+    set dl $COL(dl); set dr $COL(dr); set db $COL(db)
+    r dnwell $dl $db $dr $dtop
+    # n-well ring over the deep n-well edge, extended round the rows above it
+    set ot [expr {max($dtop, $top + 2.0)}]
+    r nwell [expr {$dl - 0.4}] [expr {$db - 0.4}] [expr {$dr + 0.4}] [expr {$db + 1.5}]
+    r nwell [expr {$dl - 0.4}] [expr {$dtop - 1.5}] [expr {$dr + 0.4}] [expr {$dtop + 0.4}]
+    r nwell [expr {$dl - 0.4}] [expr {$db - 0.4}] [expr {$dl + 1.5}] [expr {$ot + 0.4}]
+    r nwell [expr {$dr - 1.5}] [expr {$db - 0.4}] [expr {$dr + 0.4}] [expr {$ot + 0.4}]
+    if {$ot > $dtop} {
+        r nwell [expr {$dl - 0.4}] [expr {$ot - 1.5}] [expr {$dr + 0.4}] [expr {$ot + 0.4}]
+        tap nsd [expr {$dl + 0.2}] [expr {$dtop - 0.8}] [expr {$dr - 0.2}] [expr {$dtop - 0.2}]
+    }
+    ring nsd [expr {$dl + 0.2}] [expr {$db + 0.2}] [expr {$dr - 0.2}] [expr {$ot - 0.2}] 0.6
+    ring psd [expr {$dl - 2.0}] [expr {$db - 2.0}] [expr {$dr + 2.0}] [expr {$ot + 2.0}] 0.6
+    tie vdd [expr {$dl + 0.5}] [expr {$db + 2.5}]
+    tie vss [expr {$dl - 1.7}] [expr {$db + 3.3}]
+    draw_tracks
+    foreach n $COL(ports) { pin $n }
+    gds write $COL(cell).gds
+}
+
+# ---------------------------------------------------------------- rgc_input
+
+proc draw_rgc_input {} {
+}
+
+# ---------------------------------------------------------------- fb_amp
+
+proc draw_fb_amp {} {
+}
+
+# ---------------------------------------------------------------- main
+
+file mkdir build/layout
+cd build/layout
+draw_rgc_input
+draw_fb_amp
+quit -noprompt
