@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus stimulus-check check test signoff eye crossings layout clean
+.PHONY: all stimulus stimulus-check check test signoff eye crossings layout layout-png clean
 
 all: stimulus
 
@@ -16,6 +16,7 @@ test:
 	tclsh tests/all.tcl
 
 # RGC core drawn from the kit's generators, into build/layout
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
@@ -24,6 +25,10 @@ layout:
 	@for cell in rgc_input fb_amp; do \
 	  test -s build/layout/$$cell.gds || { echo "layout: no $$cell.gds"; tail -n 20 build/layout.log; exit 1; }; \
 	done
+
+# picture of the drawn core for the docs, committed with this target as its generator
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py doc/rgc_core_layout.png build/layout/rgc_input.gds build/layout/fb_amp.gds
 
 # every configuration, each run's last line is its verdict
 signoff:
@@ -45,7 +50,7 @@ stimulus-check:
 	tclsh tools/prbs.tcl build/prbs7.inc
 	cmp build/prbs7.inc benches/prbs7.inc
 
-check: stimulus-check test all
+check: stimulus-check test all layout
 	$(MAKE) signoff
 
 # the main job at the typical corner, both input levels
