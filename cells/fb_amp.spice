@@ -11,7 +11,8 @@ xr2 n2 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kOhm, about 700 uA
 * turned off, which made that edge late.
 xm3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ narrow, peak current matched to M3P
 xm3p n3 g3p vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ 4 x master, about 300 uA
-xcac g3p n2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, ten times the M3P gate
+* MIM units are at most 30 um a side, so CAC is three units of 28.87 um.
+xcac g3p n2 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87 m=3 $ 5 pF, ten times the M3P gate
 xm3k n3 gk vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 100 uA off M3, keeps X low
 
 * M3K master
@@ -42,7 +43,4 @@ xr4 vdd out vss sky130_fd_pr__res_high_po w=2.85 l=6.63 $ 900 Ohm pull-up
 * feedback
 xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=1.41 $ 600 Ohm at tt, for low referred noise; 0.3 V at 500 uA
 
-* wire estimates
-cwn2 n2 vss 5f $ wire
-cwn3 n3 vss 5f $ wire
 .ends fb_amp

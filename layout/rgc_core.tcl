@@ -98,7 +98,8 @@ proc mos {name type w l nf g a b x y} {
     lassign $bb x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    set p [expr {$l + 0.33}]
+    # generator finger pitch, wider below L = 0.26 where the gate contacts interleave
+    set p [expr {$l < 0.26 ? $l + 0.33 : $l + 0.29}]
     set hw [expr {$wf / 2.0}]
     if {$type eq "nfet"} {set pad {0.16 0.39 0.145}} else {set pad {0.205 0.435 0.155}}
     lassign $pad g1 g2 gh
@@ -288,6 +289,100 @@ proc draw_rgc_input {} {
 # ---------------------------------------------------------------- fb_amp
 
 proc draw_fb_amp {} {
+    global COL
+    begin fb_amp 33.0 {x fb out nbias vdd vss}
+
+    # internal tracks, n2 and n3 first
+    # begin places the deep n-well edge from the port tracks alone, so it is moved out
+    # past the internal ones.
+    foreach net {n2 n3 g3p g3 gk nc gb} { track $net }
+    set COL(dl) [expr {[track gb] - 3.0}]
+    set x $COL(x1)
+    set xr [expr {$COL(x2) - 1.0}]
+
+    # p-well at vss: CC, M3 bias, RB, CAC, R2
+    set y 0.0
+    set y [expr {[mos xcc nfet 90 2 10 vdd nc nc $x $y] + 0.6}]
+    tapto psd vss $x $y $xr [expr {$y + 0.6}]
+    set y [expr {$y + 1.2}]
+    set y [expr {[mos xm3n nfet 7 1 1 nbias vss g3 $x $y] + 1.0}]
+    set y [expr {[res xrb_a 0.35 27.15 g3 gb $x $y] + 1.2}]
+    set y [expr {[res xrb_b 0.35 27.15 gb g3p $x $y] + 1.2}]
+
+    # CAC in three stacked units
+    # The bottom plates are joined on metal3 at the right and leave by one stub above the
+    # stack, which keeps the n2 track short.
+    set cx [expr {$x + 2.5}]
+    set yc $y
+    foreach unit {a b c} {
+        lassign [place xcac_$unit sky130_fd_pr__cap_mim_m3_1 $cx $y "w 28.87 l 28.87"] x1 y1 x2 y2
+        set tc [expr {$x1 + 0.2 + 28.87 / 2.0}]
+        r m4 [expr {$tc - 0.5}] [expr {$y2 - 1.0}] [expr {$tc + 0.5}] [expr {$y2 + 1.3}]
+        r m3 $cx $y1 $x2 $y2
+        r m4 [expr {$cx - 2.0}] [expr {$y2 + 0.4}] [expr {$x2 - 1.0}] [expr {$y2 + 1.3}]
+        v34 [expr {$cx - 1.5}] [expr {$y2 + 0.85}]
+        v23 [expr {$cx - 1.5}] [expr {$y2 + 0.85}]
+        stub g3p [expr {$cx - 1.5}] [expr {$y2 + 0.85}]
+        set y [expr {$y2 + 2.8}]
+    }
+    set y [expr {$y2 + 2.1}]
+    r m3 [expr {$x2 - 0.5}] $yc $x2 [expr {$y + 0.2}]
+    v23 [expr {$x2 - 0.3}] $y
+    stub n2 [expr {$x2 - 0.3}] $y
+    set y [expr {$y + 1.2}]
+    set y [expr {[res xr2 1.41 3.13 n2 vss $x $y] + 1.0}]
+
+    # M2 in its own p-well at n2
+    nw $y [expr {$y + 1.5}]
+    set y [expr {$y + 2.0}]
+    set y [expr {[mos xm2_a nfet 225 0.35 45 x n2 vdd $x $y] + 0.6}]
+    tapto psd n2 $x $y $xr [expr {$y + 0.6}]
+    set y [expr {$y + 1.2}]
+    set y [expr {[mos xm2_b nfet 225 0.35 45 x n2 vdd $x $y] + 0.5}]
+    nw $y [expr {$y + 1.5}]
+    set y [expr {$y + 2.0}]
+
+    # p-well at vss: M3, M3K around M3KD, RZ, R4, RF
+    set y [expr {[mos xm3 nfet 80 0.5 16 n2 vss n3 $x $y] + 0.6}]
+    tapto psd vss $x $y $xr [expr {$y + 0.6}]
+    set y [expr {$y + 1.2}]
+    set y [expr {[mos xm3k_a nfet 60 1 12 gk vss n3 $x $y] + 1.0}]
+    set y [expr {[mos xm3kd nfet 120 1 24 gk vss gk $x $y] + 1.0}]
+    set y [expr {[mos xm3k_b nfet 60 1 12 gk vss n3 $x $y] + 0.6}]
+    tapto psd vss $x $y $xr [expr {$y + 0.6}]
+    set y [expr {$y + 1.6}]
+    set y [expr {[res xrz 5.73 0.83 n3 nc $x $y] + 1.0}]
+    set y [expr {[res xr4 2.85 6.63 vdd out $x $y] + 1.0}]
+    set y [expr {[res xrf 1.41 1.41 out fb $x $y] + 1.0}]
+
+    # n-well at vdd: M3P and M3Q around M3M
+    set wb $y
+    set y [expr {$y + 1.0}]
+    set y [expr {[mos xm3p_a pfet 150 0.35 30 g3p vdd n3 $x $y] + 0.6}]
+    tapto nsd vdd $x $y $xr [expr {$y + 0.6}]
+    set y [expr {$y + 1.2}]
+    set y [expr {[mos xm3q_a pfet 50 0.35 10 g3 vdd gk $x $y] + 1.0}]
+    set y [expr {[mos xm3m pfet 75 0.35 15 g3 vdd g3 $x $y] + 1.0}]
+    set y [expr {[mos xm3q_b pfet 55 0.35 11 g3 vdd gk $x $y] + 0.6}]
+    tapto nsd vdd $x $y $xr [expr {$y + 0.6}]
+    set y [expr {$y + 1.2}]
+    set y [expr {[mos xm3p_b pfet 150 0.35 30 g3p vdd n3 $x $y] + 1.0}]
+    set dtop [expr {$y + 1.5}]
+    nw $wb $dtop
+
+    # M4 in its own n-well at out, above the deep n-well
+    set y [expr {$dtop + 1.6}]
+    tapto psd vss $x $y $xr [expr {$y + 0.6}]
+    set wb [expr {$dtop + 4.6}]
+    set y [expr {$wb + 0.6}]
+    set y [expr {[mos xm4_a pfet 250 0.15 50 n3 out vss $x $y] + 1.0}]
+    set y [expr {[mos xm4_b pfet 250 0.15 50 n3 out vss $x $y] + 0.6}]
+    tapto nsd out $x $y $xr [expr {$y + 0.6}]
+    set y [expr {$y + 1.2}]
+    set y [expr {[mos xm4_c pfet 250 0.15 50 n3 out vss $x $y] + 1.0}]
+    set y [expr {[mos xm4_d pfet 250 0.15 50 n3 out vss $x $y] + 0.6}]
+    r nwell 1.0 $wb [expr {$COL(x2) - 0.5}] $y
+    finish $dtop [expr {$y + 1.0}]
 }
 
 # ---------------------------------------------------------------- main
