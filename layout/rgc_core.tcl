@@ -67,6 +67,8 @@ proc draw_tracks {} {
     global TRK
     dict for {net x} $TRK(x) {
         set ys [lsort -real [dict get $TRK(y) $net]]
+        # a net with no stub (a port with no device here) gets a short track at y 0 to 0.8
+        if {[llength $ys] == 0} { set ys {0.2 0.6} }
         set y1 [expr {[lindex $ys 0] - 0.2}]
         set y2 [expr {max([lindex $ys end] + 0.2, $y1 + 0.8)}]
         r m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
@@ -98,7 +100,8 @@ proc mos {name type w l nf g a b x y} {
     lassign $bb x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    set p [expr {$l + 0.33}]
+    # finger pitch of the generator: gate plus two contact spacings, at least 0.48 (poly heads)
+    set p [expr {max($l + 0.29, 0.48)}]
     set hw [expr {$wf / 2.0}]
     if {$type eq "nfet"} {set pad {0.16 0.39 0.145}} else {set pad {0.205 0.435 0.155}}
     lassign $pad g1 g2 gh
@@ -283,6 +286,89 @@ proc finish {dtop top} {
 # ---------------------------------------------------------------- rgc_input
 
 proc draw_rgc_input {} {
+    global COL
+    begin rgc_input 95.0 {in sense x boost gate nbias pbias vdd vss}
+
+    # internal tracks, inside the deep n-well with the ports
+    foreach net {nloc nf pgate pg sms spn sd} { track $net }
+    set COL(dl) [expr {[track sd] - 3.0}]
+    set x $COL(x1)
+    set gap 1.0
+
+    # Tap strips across the column, so that every diffusion stays within 15 um of a tap
+    # (latch-up rule). Each returns the y of the next row.
+    set strip {{kind net y} {
+        global COL
+        tapto $kind $net $COL(x1) $y $COL(x2) [expr {$y + 0.6}]
+        return [expr {$y + 1.1}]
+    }}
+
+    # pfets over the vdd n-well
+    set y 0.0
+    foreach part {a b c} {
+        set y [expr {[mos xcp_$part pfet 80 18 4 pg vdd vdd $x $y] + 0.5}]
+        set y [apply $strip nsd vdd $y]
+    }
+    set y [expr {[mos xml pfet 38.8 1 8 pbias vdd nloc $x $y] + $gap}]
+    set y [expr {[mos xmp_a pfet 170 0.5 34 pg vdd x $x $y] + 0.5}]
+    set y [apply $strip nsd vdd $y]
+    set y [expr {[mos xmpm pfet 83.2 0.5 16 pgate vdd pgate $x $y] + $gap}]
+    set y [expr {[mos xmp_b pfet 170 0.5 34 pg vdd x $x $y] + 0.5}]
+    set y [apply $strip nsd vdd $y]
+
+    # M1 and its tap in the in p-well, 1 um further up to keep the well edge away from MP b
+    # (well proximity, which MP a does not see)
+    set y [expr {$y + 1.0}]
+    set pwb $y
+    set y [expr {[mos xm1 nfet 130 0.25 26 gate in x $x $y] + 0.5}]
+    select cell xm1
+    lassign [lmap v [box values] {expr {$v * 0.005}}] m1x1 m1y1 m1x2 m1y2
+    select clear
+    tapto psd in $m1x1 $y $m1x2 [expr {$y + 0.6}]
+    set pwt [expr {$y + 0.8}]
+
+    # The in p-well is kept to M1 and its tap, because its junction to the deep n-well
+    # loads the input. n-well fills the rest of the band and separates it from vss.
+    nw [expr {$COL(db) + 1.0}] $pwb
+    r nwell [expr {$COL(dl) - 0.4}] $pwb [expr {$m1x1 - 0.4}] $pwt
+    r nwell [expr {$m1x2 + 0.4}] $pwb [expr {$COL(dr) + 0.4}] $pwt
+    nw $pwt [expr {$pwt + 2.0}]
+
+    # sink and reference mirrors, common centroid about MD, with taps on both outer sides
+    set y [apply $strip psd vss [expr {$pwt + 2.4}]]
+    set y [expr {[mos xms_a nfet 105 1 21 nf in sms $x $y] + $gap}]
+    set y [expr {[mos xmpn_a nfet 30 1 6 nf spn pgate $x $y] + 0.5}]
+    set y [apply $strip psd vss $y]
+    set y [expr {[mos xmd nfet 30 1 6 nloc sd nloc $x $y] + 0.5}]
+    set y [apply $strip psd vss $y]
+    set y [expr {[mos xmpn_b nfet 30 1 6 nf spn pgate $x $y] + $gap}]
+    set y [expr {[mos xms_b nfet 105 1 21 nf in sms $x $y] + 0.5}]
+    set y [apply $strip psd vss $y]
+
+    # degeneration and filter resistors
+    set pitch [expr {9.42 + 4.16 + 1.5}]
+    foreach {name net first count} {xrs sms 0 4 xrs sms 4 3 xrpn spn 0 2 xrd sd 0 1} {
+        for {set k 0} {$k < $count} {incr k} {
+            set unit [expr {$count > 1 ? "$name[expr {$first + $k}]" : $name}]
+            set top [res $unit 1.41 9.42 $net vss [expr {$x + $k * $pitch}] $y]
+        }
+        set y [expr {$top + $gap}]
+    }
+    set y [expr {[res xrpg 0.35 17.2 pgate pg $x $y] + $gap}]
+    set y [expr {[res xrn 0.35 79.4 nloc nf $x $y] + 0.5}]
+    set y [apply $strip psd vss $y]
+
+    # booster
+    set y [expr {[mos xmb nfet 20 0.15 4 sense vss boost $x $y] + $gap}]
+    set y [expr {[res xrb 0.69 14.79 vdd boost $x $y] + $gap}]
+
+    # MIM capacitors
+    set xc [expr {$x + 2.5}]
+    set y [expr {[mim xcb 25.98 3 boost vss $xc $y] + $gap}]
+    set y [expr {[mim xcn_a 28.17 3 nf vss $xc $y] + $gap}]
+    set y [expr {[mim xcn_b 28.17 2 nf vss $xc $y] + $gap}]
+
+    finish [expr {$y + 2.0}] $y
 }
 
 # ---------------------------------------------------------------- fb_amp
