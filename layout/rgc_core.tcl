@@ -235,13 +235,14 @@ proc mim {name wu n top bot x y} {
 
 # ---------------------------------------------------------------- block frame
 
-# Starts a block: its tracks, ports first, and a column width wide right of the channel.
-proc begin {cell width nets} {
+# Starts a block: its tracks, ports first and then inner nets, and a column width wide
+# right of the channel.
+proc begin {cell width nets inner} {
     global TRK COL
     load $cell -silent
     array unset TRK
     array set TRK {x {} y {} x0 0.0}
-    foreach n $nets { track $n }
+    foreach n [concat $nets $inner] { track $n }
     set COL(cell) $cell
     set COL(ports) $nets
     set COL(x1) 3.0
@@ -287,11 +288,8 @@ proc finish {dtop top} {
 
 proc draw_rgc_input {} {
     global COL
-    begin rgc_input 95.0 {in sense x boost gate nbias pbias vdd vss}
+    begin rgc_input 95.0 {in sense x boost gate nbias pbias vdd vss} {nloc nf pgate pg sms spn sd}
 
-    # internal tracks, inside the deep n-well with the ports
-    foreach net {nloc nf pgate pg sms spn sd} { track $net }
-    set COL(dl) [expr {[track sd] - 3.0}]
     set x $COL(x1)
     set gap 1.0
 
@@ -375,13 +373,8 @@ proc draw_rgc_input {} {
 
 proc draw_fb_amp {} {
     global COL
-    begin fb_amp 33.0 {x fb out nbias vdd vss}
+    begin fb_amp 33.0 {x fb out nbias vdd vss} {n2 n3 g3p g3 gk nc gb}
 
-    # internal tracks, n2 and n3 first
-    # begin places the deep n-well edge from the port tracks alone, so it is moved out
-    # past the internal ones.
-    foreach net {n2 n3 g3p g3 gk nc gb} { track $net }
-    set COL(dl) [expr {[track gb] - 3.0}]
     set x $COL(x1)
     set xr [expr {$COL(x2) - 1.0}]
 
