@@ -11,8 +11,9 @@ xr2 n2 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1 kOhm, about 700 uA
 * turned off, which made that edge late.
 xm3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ narrow, peak current matched to M3P
 xm3p n3 g3p vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ 4 x master, about 300 uA
-* MIM units are at most 30 um a side, so CAC is three units of 28.87 um.
-xcac g3p n2 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87 m=3 $ 5 pF, ten times the M3P gate
+* MIM units are at most 30 um a side, so CAC is three units of 28.87 um. The top plate
+* is on n2, because the bottom plate's own capacitance would load the follower.
+xcac n2 g3p sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87 m=3 $ 5 pF, ten times the M3P gate
 xm3k n3 gk vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 100 uA off M3, keeps X low
 
 * M3K master
@@ -29,10 +30,10 @@ xm3m g3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.35 nf=15 ad=11.6 as=11.6 pd=
 xrb g3 g3p vss sky130_fd_pr__res_high_po w=0.35 l=54.3 $ 55 kOhm
 
 * dominant pole, zero near the X pole
-xrz n3 nc vss sky130_fd_pr__res_high_po w=5.73 l=0.83 $ 120 Ohm
+xrz n3 nc vss sky130_fd_pr__res_high_po w=5.73 l=1.2 $ 140 Ohm, zero placed for the extracted n2 and out loads
 * An nfet with its gate on vdd stays inverted at every corner. A pfet from n3 to vdd
 * sits at its threshold at ss_cold, where n3 is highest.
-xcc nc vdd nc vss sky130_fd_pr__nfet_01v8 w=90 l=2 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48 $ about 1.35 pF, 50 deg or more at every crossing
+xcc nc vdd nc vss sky130_fd_pr__nfet_01v8 w=97 l=2 nf=10 ad=14.06 as=16.88 pd=99.9 ps=119.9 $ about 1.45 pF, for 45 deg or more at ss, 1.89 V, -40 C with the core extracted
 
 * output follower
 * PMOS so that the output can sit at X, inside the converter window, with its body at

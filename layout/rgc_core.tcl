@@ -380,43 +380,55 @@ proc draw_fb_amp {} {
 
     # p-well at vss: CC, M3 bias, RB, CAC, R2
     set y 0.0
-    set y [expr {[mos xcc nfet 90 2 10 vdd nc nc $x $y] + 0.6}]
+    set y [expr {[mos xcc nfet 97 2 10 vdd nc nc $x $y] + 0.6}]
     tapto psd vss $x $y $xr [expr {$y + 0.6}]
     set y [expr {$y + 1.2}]
     set y [expr {[mos xm3n nfet 7 1 1 nbias vss g3 $x $y] + 1.0}]
     set y [expr {[res xrb_a 0.35 27.15 g3 gb $x $y] + 1.2}]
     set y [expr {[res xrb_b 0.35 27.15 gb g3p $x $y] + 1.2}]
 
-    # CAC in three stacked units
-    # The bottom plates are joined on metal3 at the right and leave by one stub above the
-    # stack, which keeps the n2 track short.
+    # CAC in three stacked units, n2 on the top plates
+    # The bottom plate's metal3 over the substrate would load n2, so it is on g3p, which
+    # only follows n2. Top plates join on a metal4 strap at the left, bottom plates on
+    # metal3 at the right, and each leaves by one stub above the stack.
     set cx [expr {$x + 2.5}]
     set yc $y
+    set bars {}
     foreach unit {a b c} {
         lassign [place xcac_$unit sky130_fd_pr__cap_mim_m3_1 $cx $y "w 28.87 l 28.87"] x1 y1 x2 y2
         set tc [expr {$x1 + 0.2 + 28.87 / 2.0}]
         r m4 [expr {$tc - 0.5}] [expr {$y2 - 1.0}] [expr {$tc + 0.5}] [expr {$y2 + 1.3}]
         r m3 $cx $y1 $x2 $y2
         r m4 [expr {$cx - 2.0}] [expr {$y2 + 0.4}] [expr {$x2 - 1.0}] [expr {$y2 + 1.3}]
-        v34 [expr {$cx - 1.5}] [expr {$y2 + 0.85}]
-        v23 [expr {$cx - 1.5}] [expr {$y2 + 0.85}]
-        stub g3p [expr {$cx - 1.5}] [expr {$y2 + 0.85}]
+        lappend bars [expr {$y2 + 0.85}]
         set y [expr {$y2 + 2.8}]
     }
+    r m4 [expr {$cx - 2.0}] [lindex $bars 0] [expr {$cx - 1.0}] [lindex $bars end]
+    v34 [expr {$cx - 1.5}] [lindex $bars end]
+    v23 [expr {$cx - 1.5}] [lindex $bars end]
+    stub n2 [expr {$cx - 1.5}] [lindex $bars end]
     set y [expr {$y2 + 2.1}]
     r m3 [expr {$x2 - 0.5}] $yc $x2 [expr {$y + 0.2}]
     v23 [expr {$x2 - 0.3}] $y
-    stub n2 [expr {$x2 - 0.3}] $y
+    stub g3p [expr {$x2 - 0.3}] $y
     set y [expr {$y + 1.2}]
     set y [expr {[res xr2 1.41 3.13 n2 vss $x $y] + 1.0}]
 
     # M2 in its own p-well at n2
+    # The p-well's junction to the deep n-well loads n2, so the well is kept to M2 and its
+    # tap, with n-well filling the band at both sides.
     nw $y [expr {$y + 1.5}]
     set y [expr {$y + 2.0}]
+    set pwb [expr {$y - 0.5}]
     set y [expr {[mos xm2_a nfet 225 0.35 45 x n2 vdd $x $y] + 0.6}]
-    tapto psd n2 $x $y $xr [expr {$y + 0.6}]
+    select cell xm2_a
+    lassign [lmap v [box values] {expr {$v * 0.005}}] m2x1 - m2x2 -
+    select clear
+    tapto psd n2 $m2x1 $y $m2x2 [expr {$y + 0.6}]
     set y [expr {$y + 1.2}]
     set y [expr {[mos xm2_b nfet 225 0.35 45 x n2 vdd $x $y] + 0.5}]
+    r nwell [expr {$COL(dl) - 0.4}] $pwb [expr {$m2x1 - 0.4}] $y
+    r nwell [expr {$m2x2 + 0.4}] $pwb [expr {$COL(dr) + 0.4}] $y
     nw $y [expr {$y + 1.5}]
     set y [expr {$y + 2.0}]
 
@@ -429,7 +441,7 @@ proc draw_fb_amp {} {
     set y [expr {[mos xm3k_b nfet 60 1 12 gk vss n3 $x $y] + 0.6}]
     tapto psd vss $x $y $xr [expr {$y + 0.6}]
     set y [expr {$y + 1.6}]
-    set y [expr {[res xrz 5.73 0.83 n3 nc $x $y] + 1.0}]
+    set y [expr {[res xrz 5.73 1.2 n3 nc $x $y] + 1.0}]
     set y [expr {[res xr4 2.85 6.63 vdd out $x $y] + 1.0}]
     set y [expr {[res xrf 1.41 1.41 out fb $x $y] + 1.0}]
 
@@ -449,17 +461,21 @@ proc draw_fb_amp {} {
     nw $wb $dtop
 
     # M4 in its own n-well at out, above the deep n-well
+    # The n-well's junction to the substrate loads out, so it is kept to the rows.
     set y [expr {$dtop + 1.6}]
     tapto psd vss $x $y $xr [expr {$y + 0.6}]
     set wb [expr {$dtop + 4.6}]
     set y [expr {$wb + 0.6}]
     set y [expr {[mos xm4_a pfet 250 0.15 50 n3 out vss $x $y] + 1.0}]
+    select cell xm4_a
+    lassign [lmap v [box values] {expr {$v * 0.005}}] m4x1 - m4x2 -
+    select clear
     set y [expr {[mos xm4_b pfet 250 0.15 50 n3 out vss $x $y] + 0.6}]
-    tapto nsd out $x $y $xr [expr {$y + 0.6}]
+    tapto nsd out [expr {$m4x1 + 0.3}] $y [expr {$m4x2 - 0.3}] [expr {$y + 0.6}]
     set y [expr {$y + 1.2}]
     set y [expr {[mos xm4_c pfet 250 0.15 50 n3 out vss $x $y] + 1.0}]
     set y [expr {[mos xm4_d pfet 250 0.15 50 n3 out vss $x $y] + 0.6}]
-    r nwell 1.0 $wb [expr {$COL(x2) - 0.5}] $y
+    r nwell $m4x1 $wb $m4x2 $y
     finish $dtop [expr {$y + 1.0}]
 }
 

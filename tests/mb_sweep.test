@@ -141,6 +141,19 @@ test mb-read-op-garbled {a value that is not a number fails} -body {
     mb::read_op [op_log {} nan] $probes
 } -returnCodes error -match glob -result {*is 'nan', not a number*}
 
+test mb-forward {a finger drawn source for drain reads as a forward one} -body {
+    set op [dict create \
+        ms [dict create \
+            x7 [fet vds -0.58 id -2e-5 cgs -3e-14 cgd -1e-16 cgso 1e-15 cgdo 2e-15 capbd 4e-15 capbs 9e-15] \
+            x8 [fet vds 0.58 id 2e-5 cgs -3e-14 cgd -1e-16 cgso 1e-15 cgdo 2e-15 capbd 4e-15 capbs 9e-15]] \
+        node [dict create v [dict create in 0.65]]]
+    set op [mb::forward $op]
+    lmap name {x7 x8} {
+        dict with op ms $name {}
+        list $vds $id $cgs $cgd $cgso $cgdo $capbd $capbs
+    }
+} -result {{0.58 2e-5 -1e-16 -3e-14 2e-15 1e-15 9e-15 4e-15} {0.58 2e-5 -3e-14 -1e-16 1e-15 2e-15 4e-15 9e-15}}
+
 set stage [dict create \
     mb [dict create \
         x0 [fet gm 6e-4 gds 1e-5 id 2.5e-5 cgg 6e-15 cgd 1e-17 cgso 2.5e-15 cgdo 2.5e-15 capbd 2e-15] \

@@ -12,7 +12,7 @@ namespace eval mb {
     variable input_wires 35e-15
     variable gate_wires 5e-15
 
-    variable fet_params {gm gds id vds vdsat cgg cgs cgd cgb cgso cgdo capbd}
+    variable fet_params {gm gds id vds vdsat cgg cgs cgd cgb cgso cgdo capbd capbs}
 
     # roles of the noise model and their labels in the signature table
     variable roles {mb MB m1 M1 ms MS cb CB}
@@ -242,6 +242,30 @@ proc mb::read_op {log probes} {
             error "no op node v $node in the log"
         }
     }
+    return [forward $op]
+}
+
+# An extracted finger can have its drain and source the other way round (all roles are
+# nfets, so VDS < 0): its drain-side figures are then swapped in from the source side.
+proc mb::forward {op} {
+    dict for {role devices} $op {
+        if {$role in {cb node}} {
+            continue
+        }
+        dict for {name p} $devices {
+            if {[dict get $p vds] >= 0} {
+                continue
+            }
+            foreach {a b} {cgs cgd cgso cgdo capbd capbs} {
+                set swap [dict get $p $a]
+                dict set p $a [dict get $p $b]
+                dict set p $b $swap
+            }
+            dict set p vds [expr {-[dict get $p vds]}]
+            dict set p id [expr {abs([dict get $p id])}]
+            dict set op $role $name $p
+        }
+    }
     return $op
 }
 
@@ -376,8 +400,12 @@ proc mb::simulate {deck path} {
     set channel [open $path w]
     puts $channel $deck
     close $channel
-    if {[catch {exec ngspice -b [file tail $path] 2>@1} log]} {
-        error "ngspice failed on $path:\n$log"
+    # ngspice writes its own log, because notes on stderr land inside echoed lines
+    set logfile [file rootname [file tail $path]].log
+    set failed [catch {exec ngspice -b -o $logfile [file tail $path] 2>@1} message]
+    set log [expr {[file isfile $logfile] ? [terminals::contents $logfile] : ""}]
+    if {$failed} {
+        error "ngspice failed on $path:\n$message\n$log"
     }
     set result {}
     foreach name {in_na mb_na mb_thermal_na mb_flicker_na} {
