@@ -38,7 +38,7 @@ xcc nc vdd nc vss sky130_fd_pr__nfet_01v8 w=97 l=2 nf=10 ad=14.06 as=16.88 pd=99
 * output follower
 * PMOS so that the output can sit at X, inside the converter window, with its body at
 * the source.
-xm4 vss n3 out out sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58 $ wide, keeps M3 saturated at full light
+xm4 vss n3 out out sky130_fd_pr__pfet_01v8 w=1120 l=0.15 nf=224 ad=162.4 as=163.85 pd=1184.96 ps=1195.54 $ wide, keeps M3 saturated at full light; 1120 um for sf at 1.89 V as drawn
 xr4 vdd out vss sky130_fd_pr__res_high_po w=2.85 l=6.63 $ 900 Ohm pull-up
 
 * feedback

@@ -79,7 +79,8 @@ eased to close a case.
        ``parasitics`` keys in ``signoff/oshtia.toml`` make every chain bench
        simulate the extracted netlists, and the three rows are judged on them.
        Until then the layout is on the pending list.
-     - not built yet; listed in ``signoff/pending``
+     - Built. The CI run named in the README judges the three rows on the
+       extracted core at every corner (worst 66.7 dBOhm, 380 MHz, 360 nA).
    * - 9
      - Once the core is drawn, the chain benches simulate flat extracted
        netlists with renumbered devices, so the noise shares and the headroom
@@ -91,8 +92,10 @@ eased to close a case.
        round and every finger, and stop with the device's signature when one is
        missing. The README lists the internal nets that the layout must label.
      - ``tests/terminals.test``, ``tests/noise.test`` and
-       ``tests/headroom.test``; ``noise`` and ``headroom`` at every corner. Not
-       yet run on an extracted core, which does not exist yet.
+       ``tests/headroom.test``; ``noise``, ``headroom`` and ``mb_sweep`` on the
+       extracted core at every corner in the CI run named in the README.
+       ``mb_sweep`` needed two fixes there (``doc/design_notes.md``, RGC core
+       layout).
    * - 10
      - The pfet follower M4 has its body at its source, but an n-well that
        touches the deep n-well is tied to it, so M4 inside the deep n-well fails
@@ -101,8 +104,8 @@ eased to close a case.
      - high
      - M4 gets an n-well of its own outside the deep n-well, inside the rings.
        The README's frozen device list gives every body connection.
-     - not built yet; LVS of ``fb_amp`` in the drawn core's configuration, and
-       ``headroom`` on the extracted core.
+     - LVS of ``fb_amp`` passes in ``signoff/rgc_core.toml`` with M4's n-well at
+       ``out``; ``headroom`` on the extracted core, 67 mV at worst.
    * - 11
      - A circuit fault that must move a model figure is caught by no model row,
        because the fit reads the faulty block and ``model_bandwidth`` stays met.
@@ -127,7 +130,8 @@ eased to close a case.
      - none
      - Wrong: signoff passes the lock check of such a configuration and notes
        that its limits are its own, as tried on a scratch configuration.
-     - not run here; ``signoff run signoff/rgc_core.toml`` in the layout step.
+     - ``signoff run signoff/rgc_core.toml`` passes its lock check with that
+       note.
    * - 14
      - Crossings on the schematic: at sf, 1.8 V, 27 C, M3K has -7 mV and M3
        13 mV of VDS - VDSAT at 500 uA; at ff, 1.71 V, 125 C with high R and C,

@@ -78,16 +78,19 @@ proc draw_tracks {} {
 
 # ---------------------------------------------------------------- devices
 
+# bounding box of an instance, um
+proc bounds {name} {
+    select cell $name
+    set b [box values]
+    select clear
+    return [lmap v $b {expr {$v * 0.005}}]
+}
+
 # Places a generator device with its lower left corner at (x, y) and returns its bounding box.
 proc place {name gen x y params} {
     box ${x}um ${y}um ${x}um ${y}um
     eval magic::gencell sky130::$gen $name $params
-    select cell $name
-    set b [box values]
-    select clear
-    set s 0.005
-    return [list [expr {[lindex $b 0] * $s}] [expr {[lindex $b 1] * $s}] \
-                 [expr {[lindex $b 2] * $s}] [expr {[lindex $b 3] * $s}]]
+    return [bounds $name]
 }
 
 # MOS row: the fingers' drains and sources strapped on metal2 (even diffusion strips to net
@@ -153,14 +156,16 @@ proc ring {kind x1 y1 x2 y2 w} {
     tap $kind [expr {$x2 - $w}] $y1 $x2 $y2
 }
 
-# port label on the net's track, at its top end
-proc pin {net} {
+# label on the net's track, at its top end; inner nets are labelled too, for probes
+proc pin {net {port 1}} {
     global TRK
     set x [dict get $TRK(x) $net]
     set y $TRK(top,$net)
     box [expr {$x - 0.2}]um [expr {$y - 0.4}]um [expr {$x + 0.2}]um ${y}um
     label $net c m3
-    port make
+    if {$port} {
+        port make
+    }
 }
 
 # metal2 from a ring's left side at (x, y) right to the net's track
@@ -190,9 +195,8 @@ proc res {name w l a b x y} {
     select cell $name
     rotate 90
     move to ${x}um ${y}um
-    set b0 [box values]
     select clear
-    lassign [lmap v $b0 {expr {$v * 0.005}}] x1 y1 x2 y2
+    lassign [bounds $name] x1 y1 x2 y2
     set yc [expr {($y1 + $y2) / 2.0}]
     if {$w >= 1.4} {
         set ya [expr {$yc - $w / 2.0 + 0.35}]
@@ -245,6 +249,7 @@ proc begin {cell width nets inner} {
     foreach n [concat $nets $inner] { track $n }
     set COL(cell) $cell
     set COL(ports) $nets
+    set COL(inner) $inner
     set COL(x1) 3.0
     set COL(x2) [expr {3.0 + $width}]
     # deep n-well edges; rows start at y = 0
@@ -281,6 +286,7 @@ proc finish {dtop top} {
     tie vss [expr {$dl - 1.7}] [expr {$db + 3.3}]
     draw_tracks
     foreach n $COL(ports) { pin $n }
+    foreach n $COL(inner) { pin $n 0 }
     gds write $COL(cell).gds
 }
 
@@ -319,9 +325,7 @@ proc draw_rgc_input {} {
     set y [expr {$y + 1.0}]
     set pwb $y
     set y [expr {[mos xm1 nfet 130 0.25 26 gate in x $x $y] + 0.5}]
-    select cell xm1
-    lassign [lmap v [box values] {expr {$v * 0.005}}] m1x1 m1y1 m1x2 m1y2
-    select clear
+    lassign [bounds xm1] m1x1 m1y1 m1x2 m1y2
     tapto psd in $m1x1 $y $m1x2 [expr {$y + 0.6}]
     set pwt [expr {$y + 0.8}]
 
@@ -421,9 +425,7 @@ proc draw_fb_amp {} {
     set y [expr {$y + 2.0}]
     set pwb [expr {$y - 0.5}]
     set y [expr {[mos xm2_a nfet 225 0.35 45 x n2 vdd $x $y] + 0.6}]
-    select cell xm2_a
-    lassign [lmap v [box values] {expr {$v * 0.005}}] m2x1 - m2x2 -
-    select clear
+    lassign [bounds xm2_a] m2x1 - m2x2 -
     tapto psd n2 $m2x1 $y $m2x2 [expr {$y + 0.6}]
     set y [expr {$y + 1.2}]
     set y [expr {[mos xm2_b nfet 225 0.35 45 x n2 vdd $x $y] + 0.5}]
@@ -466,15 +468,13 @@ proc draw_fb_amp {} {
     tapto psd vss $x $y $xr [expr {$y + 0.6}]
     set wb [expr {$dtop + 4.6}]
     set y [expr {$wb + 0.6}]
-    set y [expr {[mos xm4_a pfet 250 0.15 50 n3 out vss $x $y] + 1.0}]
-    select cell xm4_a
-    lassign [lmap v [box values] {expr {$v * 0.005}}] m4x1 - m4x2 -
-    select clear
-    set y [expr {[mos xm4_b pfet 250 0.15 50 n3 out vss $x $y] + 0.6}]
+    set y [expr {[mos xm4_a pfet 280 0.15 56 n3 out vss $x $y] + 1.0}]
+    lassign [bounds xm4_a] m4x1 - m4x2 -
+    set y [expr {[mos xm4_b pfet 280 0.15 56 n3 out vss $x $y] + 0.6}]
     tapto nsd out [expr {$m4x1 + 0.3}] $y [expr {$m4x2 - 0.3}] [expr {$y + 0.6}]
     set y [expr {$y + 1.2}]
-    set y [expr {[mos xm4_c pfet 250 0.15 50 n3 out vss $x $y] + 1.0}]
-    set y [expr {[mos xm4_d pfet 250 0.15 50 n3 out vss $x $y] + 0.6}]
+    set y [expr {[mos xm4_c pfet 280 0.15 56 n3 out vss $x $y] + 1.0}]
+    set y [expr {[mos xm4_d pfet 280 0.15 56 n3 out vss $x $y] + 0.6}]
     r nwell $m4x1 $wb $m4x2 $y
     finish $dtop [expr {$y + 1.0}]
 }

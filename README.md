@@ -72,6 +72,8 @@ best figure and reason. `make check` prints that list through the sign-off run.
 | `make eye` | runs the main job, the PRBS7 eye of the whole chain at tt for 10 and 500 uApp, and prints its figures |
 | `make check` | runs the Tcl unit tests and `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs the short benches once at nine crossings of the specification's ranges, outside CI, and writes `doc/crossings.md` |
+| `make layout` | draws `rgc_input` and `fb_amp` into `build/layout/` with Magic; `make check` runs it before the sign-off |
+| `make layout-png` | rewrites `doc/rgc_core_layout.png` from the drawn core through KLayout (`$PYTHON_EXE`), outside CI |
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
 One `eye` transient of the whole chain (two pattern periods, 512 ns) takes about 32 s of
@@ -81,8 +83,9 @@ eight cores (the run named under Results), 53 s of it in the sign-off run, and
 
 The project needs these tools on the machine: `signoff`, the sign-off command, whose
 last line is the verdict (only `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that
-everything that failed is on the pending list); ngspice; tclsh 8.6 with tcltest; and the
-sky130A PDK under `$PDK_ROOT`. `.ci/run` installs Tcl and make from the distribution when
+everything that failed is on the pending list); ngspice; Magic; tclsh 8.6 with tcltest;
+and the sky130A PDK under `$PDK_ROOT`. The layout picture also needs KLayout's Python
+module, which `$PYTHON_EXE` has. `.ci/run` installs Tcl and make from the distribution when
 they are missing and stops with a message when a tool that no package provides is
 missing.
 
@@ -123,9 +126,9 @@ VDS - VDSAT there is MP's, 69 mV. The TIA output falls by 0.3 V from dark to 500
 because RF is 600 Ohm, and it is lowest at ff_hot, where the converter tail and, through
 M4, the gain stage's drain n3 need it.
 
-### Frozen devices of the RGC core
+### Devices of the RGC core
 
-The sizes of `rgc_input` and `fb_amp` below are the ones that the layout follows. Every
+The sizes of `rgc_input` and `fb_amp` below are the ones that the layout draws. Every
 nfet not named otherwise sits in the p-well at `vss` and every pfet in an n-well at `vdd`.
 Three devices have wells of their own: M1's p-well is at `in`, M2's p-well at `n2`, and
 M4's n-well at `out`. The body of a res_high_po is the well under it, at `vss`. W is the
@@ -138,19 +141,19 @@ total width of all fingers.
 | xm1 | M1, common gate | nfet | 130 / 0.25, 26 | `x`, `gate`, `in` | `in` |
 | xmb | MB, booster | nfet | 20 / 0.15, 4 | `boost`, `sense`, `vss` | `vss` |
 | xrb | RB, booster load | res_high_po | 0.69 / 14.79 | `vdd`, `boost` | `vss` |
-| xcb | booster pole, 4 pF | cap_mim_m3_1 | 45 x 45 | `boost`, `vss` | |
+| xcb | booster pole, 4 pF | cap_mim_m3_1 | 3 units of 25.98 x 25.98 | `boost`, `vss` | |
 | xml | local master source | pfet | 38.8 / 1, 8 | `nloc`, `pbias`, `vdd` | `vdd` |
 | xmd | local master | nfet | 30 / 1, 6 | `nloc`, `nloc`, `sd` | `vss` |
 | xrd | master degeneration | res_high_po | 1.41 / 9.42 | `sd`, `vss` | `vss` |
 | xrn | bias filter, 80 kOhm | res_high_po | 0.35 / 79.4 | `nloc`, `nf` | `vss` |
-| xcn | bias filter, 8 pF | cap_mim_m3_1 | 63 x 63 | `nf`, `vss` | |
+| xcn | bias filter, 8 pF | cap_mim_m3_1 | 5 units of 28.17 x 28.17 | `nf`, `vss` | |
 | xms | MS, M1 bias sink | nfet | 210 / 1, 42 | `in`, `nf`, `sms` | `vss` |
 | xrs0 to xrs6 | MS degeneration, 7 units | res_high_po | 1.41 / 9.42 each | `sms`, `vss` | `vss` |
 | xmpn | MP reference sink | nfet | 60 / 1, 12 | `pgate`, `nf`, `spn` | `vss` |
 | xrpn0, xrpn1 | its degeneration, 2 units | res_high_po | 1.41 / 9.42 each | `spn`, `vss` | `vss` |
 | xmpm | MP master | pfet | 83.2 / 0.5, 16 | `pgate`, `pgate`, `vdd` | `vdd` |
 | xrpg | MP gate filter, 18 kOhm | res_high_po | 0.35 / 17.2 | `pgate`, `pg` | `vss` |
-| xcp | MP gate filter, 25 pF | pfet (MOS capacitor) | 240 / 18, 24 | `vdd`, `pg`, `vdd` | `vdd` |
+| xcp | MP gate filter, 25 pF | pfet (MOS capacitor) | 240 / 18, 12 | `vdd`, `pg`, `vdd` | `vdd` |
 | xmp | MP, X load | pfet | 340 / 0.5, 68 | `x`, `pg`, `vdd` | `vdd` |
 
 `fb_amp`:
@@ -161,18 +164,61 @@ total width of all fingers.
 | xr2 | R2, follower load | res_high_po | 1.41 / 3.13 | `n2`, `vss` | `vss` |
 | xm3 | M3, gain stage | nfet | 80 / 0.5, 16 | `n3`, `n2`, `vss` | `vss` |
 | xm3p | M3P, class-AB pull-up | pfet | 300 / 0.35, 60 | `n3`, `g3p`, `vdd` | `vdd` |
-| xcac | M3P gate coupling, 5 pF | cap_mim_m3_1 | 50 x 50 | `g3p`, `n2` | |
+| xcac | M3P gate coupling, 5 pF | cap_mim_m3_1 | 3 units of 28.87 x 28.87 | `n2` (top), `g3p` | |
 | xm3k | M3K, sink beside M3 | nfet | 120 / 1, 24 | `n3`, `gk`, `vss` | `vss` |
 | xm3q | M3K master source | pfet | 105 / 0.35, 21 | `gk`, `g3`, `vdd` | `vdd` |
 | xm3kd | M3K master | nfet | 120 / 1, 24 | `gk`, `gk`, `vss` | `vss` |
 | xm3n | M3P bias sink | nfet | 7 / 1, 1 | `g3`, `nbias`, `vss` | `vss` |
 | xm3m | M3P master | pfet | 75 / 0.35, 15 | `g3`, `g3`, `vdd` | `vdd` |
 | xrb | M3P bias feed, 55 kOhm | res_high_po | 0.35 / 54.3 | `g3`, `g3p` | `vss` |
-| xrz | compensation zero, 120 Ohm | res_high_po | 5.73 / 0.83 | `n3`, `nc` | `vss` |
-| xcc | compensation, 1.35 pF | nfet (MOS capacitor) | 90 / 2, 10 | `nc`, `vdd`, `nc` | `vss` |
-| xm4 | M4, output follower | pfet | 1000 / 0.15, 200 | `vss`, `n3`, `out` | `out` |
+| xrz | compensation zero, 140 Ohm | res_high_po | 5.73 / 1.2 | `n3`, `nc` | `vss` |
+| xcc | compensation, 1.45 pF | nfet (MOS capacitor) | 97 / 2, 10 | `nc`, `vdd`, `nc` | `vss` |
+| xm4 | M4, output follower | pfet | 1120 / 0.15, 224 | `vss`, `n3`, `out` | `out` |
 | xr4 | R4, follower pull-up | res_high_po | 2.85 / 6.63 | `vdd`, `out` | `vss` |
 | xrf | RF, feedback, 600 Ohm | res_high_po | 1.41 / 1.41 | `out`, `fb` | `vss` |
+
+## Layout
+
+`rgc_input` and `fb_amp` are drawn by `layout/rgc_core.tcl`, a Magic script run in batch
+(`make layout`), from the kit's device generators. It writes `build/layout/CELL.gds`;
+nothing drawn or extracted is committed. Each block is one column of device rows with a
+channel of metal3 tracks on its left, one track a net, and every terminal reaches its
+track through a metal2 stub in its own row. Large devices are split into rows, and each
+mirror master sits between the halves of its copies (MD between the halves of MS and
+MPN, MPM between those of MP, M3M between those of M3P and M3Q, M3KD between those of
+M3K).
+
+Both blocks sit in deep n-well with an n-well ring and n+ ring to `vdd`, inside a p+ ring
+to `vss`. The pfets share an n-well at `vdd`. The other nfets, the resistors and the MIMs
+stand on a p-well at `vss`. M1's p-well (at `in`) and M2's (at `n2`) are kept to the
+device and its tap, because their junctions to the deep n-well load the input and the
+follower output. M4's n-well (at `out`) stands above the deep n-well, 4.6 um from it and
+inside both rings, because an n-well that touches the deep n-well is tied to `vdd`.
+
+![RGC core layout](doc/rgc_core_layout.png)
+
+The picture (`make layout-png`, `tools/layout_png.py` through KLayout) shows metal, poly,
+diffusion, the wells and the MIM layer; `rgc_input` is on the left.
+
+| Cell | Size (um) | Area (um2) | Wiring capacitance of its main nets, extracted at tt (fF) |
+|---|---|---|---|
+| `rgc_input` | 119.8 x 269.7 | 32,298 | `in` 91, `x` 94, `boost` 208, `gate` 15 |
+| `fb_amp` | 55.4 x 269.9 | 14,936 | `x` 58, `n2` 408, `n3` 202, `out` 330, `g3p` 358 |
+
+The wiring figures are the sums of the coupling capacitors on each net in the extracted
+netlist. They include the well junctions (M2's p-well against the deep n-well on `n2`,
+M4's n-well against the substrate on `out`) and the metal4 over metal3 inside each MIM,
+which Magic adds on top of the device (most of `boost` and `g3p`).
+
+`signoff/rgc_core.toml` (kind `analog`, corners tt, ss_hot and ff_cold) runs DRC in KLayout
+and Magic, LVS with netgen and the extraction, and holds one row on each block alone:
+`rgc_rin_lf`, the RGC stage's input resistance at 1 MHz with X held through 600 Ohm
+(`benches/rgc_rin.sp`, at most 30 Ohm, where the booster divides 1/gm1 of about 100 Ohm),
+and `fb_gain_lf`, the open-loop gain of the feedback amplifier at 1 MHz with RF as its
+load and the loop broken for AC by 1 GH and 1 F (`benches/fb_gain.sp`, at least 26 dB).
+The bias block that feeds both benches stays schematic. `signoff/oshtia.toml` gives both
+blocks their `layout` and `parasitics = "c"` keys, so every chain bench simulates their
+extracted netlists, and a missing layout fails the run.
 
 ## Benches
 
@@ -252,8 +298,10 @@ example `noise: MS (nfet, drain in, gate nf, source sms) not found in rgc_input`
 
 Drain and source may come either way round, and so may the ends of RF and CB. The body
 is checked only where the device sits in a well of its own, because an extraction can
-name the substrate otherwise (`VSUBS`). A layout must label these internal nets, which the
-signatures need beside the ports:
+name the substrate otherwise (`VSUBS`). The signatures need these internal nets beside
+the ports. The extraction takes their names from the schematic through the LVS match, and
+the layout labels them on their tracks as well, so that a run on a changed layout still
+finds them:
 
 | Cell | Internal nets |
 |---|---|
@@ -264,10 +312,8 @@ signatures need beside the ports:
 
 Both command benches build their decks with `tools/deck.tcl`, which puts the sign-off
 cells and the parent's own wiring where a bench deck includes `cells/oshtia_rx.spice`.
-`mb_sweep` reads the cells as text, because it rewrites MB's width in them, and does not
-follow includes. Once `rgc_input` is drawn and signoff brings in its extracted netlist
-through an include, `mb_sweep` stops with `no cell rgc_input in the netlist` until it
-reads that file too.
+`mb_sweep` reads the cells as text, because it rewrites MB's width in them. Signoff writes
+the extracted netlists into that text, so no include has to be followed.
 
 ## Layout of the repository
 
@@ -275,7 +321,8 @@ reads that file too.
 |---|---|
 | `cells/` | one block a file, and the parent |
 | `benches/` | ngspice decks, board includes, the generated PRBS7 stimulus |
-| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report |
+| `layout/` | `rgc_core.tcl`, the Magic script that draws `rgc_input` and `fb_amp` |
+| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report; Python: the layout picture |
 | `tests/` | tcltest suites (`tests/all.tcl`), their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `doc/` | design review, design notes, the crossings report that `make crossings` writes |
+| `signoff/` | the sign-off configurations of the chain and of the drawn core, the locked limits, the pending list |
+| `doc/` | design review, design notes, the crossings report that `make crossings` writes, the layout picture that `make layout-png` writes |

@@ -242,3 +242,56 @@ limiting stages would narrow it.
 **Low corner measured against the peak.** Measuring the low corner against the largest
 gain picked up the high-frequency peak. The `ac` bench measures it against the gain at
 50 MHz.
+
+## RGC core layout
+
+`rgc_input` and `fb_amp` are drawn by `layout/rgc_core.tcl` and every chain bench runs on
+their extracted netlists (capacitance only). The other blocks stay schematic.
+
+**TIA margin lost to the extraction.** With both blocks extracted, the TIA loop had 43.2
+degrees at ss, 1.89 V, -40 C (50.4 on the schematic), against 45. Extra capacitance on the
+schematic with the other parasitics left out showed where it came from: 300 fF on n2 cost
+7 degrees, 365 fF on out 3.5 degrees and 150 fF on X 2.4 degrees, while 200 fF on n3 gave
+1.8 degrees back. The first extraction had 486 fF on n2, most of it the junction of M2's
+p-well to the deep n-well (0.12 fF/um2) and the bottom plate of CAC, and 365 fF on out,
+mostly M4's n-well against the substrate. Three attempts, each run at ss, 1.89 V, -40 C
+and for bandwidth at ss_hot:
+
+| Attempt | n2, out (fF) | TIA margin (deg) | Bandwidth at ss_hot (MHz) |
+|---|---|---|---|
+| first extraction | 486, 365 | 43.2 | 387 |
+| 1. CAC top plate on n2, M2's p-well and M4's n-well kept to their rows | 408, 330 | 44.4 | 386 |
+| 2. RZ at 0.83, 1.2, 1.8, 2.6 um long (120 to 210 Ohm), CC 1.35 pF | 408, 330 | 44.4, 45.0, 44.5, 41.2 | 386, 392, 405, 429 |
+| 3. RZ at 1.2 um with CC at 97 um (1.45 pF) or 104 um (1.55 pF) | 408, 330 | 48.2, 51.2 | 380, 369 |
+
+The layout keeps attempt 1, RZ at 1.2 um (140 Ohm) and CC at 1.45 pF. The full run then
+gave 48.2 degrees as the worst supply row and 54.5 degrees at the locked corners, 380 MHz
+at ss_hot and 360 nA of noise at ff_hot. CAC's bottom plate now loads g3p, which only
+follows n2 through 5 pF, so M3P's drive drops by about 4 %.
+
+**M3 headroom at sf, 1.89 V.** The crossings run on the extracted core gave M3 49.6 mV
+of VDS - VDSAT at 500 uA (58.7 mV on the schematic), against 50. The TIA output was the
+same within 3 mV, so n3 sat lower: M4 as drawn, 200 fingers of 5 um simulated one by one,
+needs about 9 mV more VSG than the schematic's one device of 1000 um. M4 is now 1120 um
+(four rows of 56 fingers), which gives 57.3 mV there, 47.8 degrees of TIA margin at ss,
+1.89 V, -40 C, 374 MHz at ss_hot and 362 nA at ff, 1.71 V, 125 C.
+
+**Finger pitch.** The first layout script placed the drain and source straps at a pitch of
+L + 0.33 um, which is the generator's pitch only for L = 0.15 um. LVS found the opens and
+Magic's DRC the metal1 spacing at every longer device. The pitch is now L + 0.29 um, and
+never below 0.48 um.
+
+**Latch-up spacing.** Magic's rules want every diffusion within 15 um of a tap, so the
+rows are broken by tap strips, and the MOS capacitor of the MP gate filter is drawn as 12
+fingers of 20 um (the schematic says nf = 12, W and L unchanged).
+
+**MIM units.** The kit's MIM generator stops at 30 um a side, so CB, CN and CAC are 3, 5
+and 3 units with the same total area, written with m in the schematics. Magic also
+extracts the top plate's metal4 over the bottom plate's metal3 (about 4 % of the MIM) on
+top of the device, so these capacitors read slightly large.
+
+**MB sweep on the extracted core.** ngspice writes its notes on stderr, and at the first
+extracted run one of them landed inside an echoed operating-point line, so `mb_sweep`
+stopped with "no op ms x212 cgso". It now reads the log that ngspice writes with `-o`.
+Extracted fingers can also have drain and source the other way round, which gave a
+negative VDS and swapped capacitances; such fingers are turned round before use.
