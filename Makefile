@@ -2,9 +2,9 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus stimulus-check check test signoff eye crossings layout layout-png clean
+.PHONY: all stimulus model stimulus-check check test signoff eye crossings layout layout-png clean
 
-all: stimulus
+all: stimulus model
 
 # PRBS7 light pattern, generated and committed
 stimulus: benches/prbs7.inc
@@ -14,6 +14,13 @@ benches/prbs7.inc: tools/prbs.tcl
 
 test:
 	tclsh tests/all.tcl
+
+# Verilog-A model of the channel, compiled from source and never committed
+model: build/model/oshtia_rx.osdi
+
+build/model/oshtia_rx.osdi: model/oshtia_rx.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # RGC core drawn from the kit's generators, into build/layout
 PYTHON_EXE ?= python3
@@ -50,7 +57,7 @@ stimulus-check:
 	tclsh tools/prbs.tcl build/prbs7.inc
 	cmp build/prbs7.inc benches/prbs7.inc
 
-check: stimulus-check test all layout
+check: stimulus-check test all model layout
 	$(MAKE) signoff
 
 # the main job at the typical corner, both input levels

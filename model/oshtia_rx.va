@@ -1,0 +1,97 @@
+// oshtia_rx: small-signal and limiting model of one receiver channel, fitted by model/fit.tcl
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module oshtia_rx(in, outp, outn, iref, vdd, vss);
+    inout in, outp, outn, iref, vdd, vss;
+    electrical in, outp, outn, iref, vdd, vss;
+
+    // Internal signals are volts against ground. The converter and the
+    // limiting stages carry the differential signal only.
+    electrical tpole, tdrive, tseries, tia;
+    electrical ref, conv;
+    electrical stage1, stage2;
+    electrical correction;
+    branch (tseries, tia) tcoil;
+
+    // input
+    parameter real rin = 14.0 from (0:inf);
+    parameter real vin = 0.655;
+    parameter real riref = 17.36e3 from (0:inf);
+
+    // tia
+    parameter real ztia = 583.5 from (0:inf);
+    parameter real ftia = 447e6 from (0:inf);
+    parameter real qtia = 1.087 from (0:inf);
+    parameter real ftia_real = 527e6 from (0:inf);
+
+    // converter
+    parameter real gconv = 4.721 from (0:inf);
+    parameter real fref = 484e3 from (0:inf);
+    parameter real fconv = 1.552e9 from (0:inf);
+
+    // limiting stages
+    parameter real gla = 5.015 from (0:inf);
+    parameter real swing = 0.978 from (0:inf);
+    parameter real fla = 1.426e9 from (0:inf);
+
+    // outputs
+    parameter real rout = 795.0 from (0:inf);
+    parameter real cout = 94.1e-15 from [0:inf);
+    parameter real vocm = 1.318;
+
+    // offset loop
+    parameter real aos = 4.718 from (0:inf);
+    parameter real fos = 100.4 from (0:inf);
+
+    // Poles are written as a 1 kOhm resistor into a capacitor.
+    localparam real rpole = 1e3;
+    localparam real ctia = 1e-12;
+
+    real ltia, rtia, isignal, limited;
+
+    analog begin
+        // series RLC of the tia poles, ftia and qtia on a 1 pF capacitor
+        ltia = 1.0 / (pow(`M_TWO_PI * ftia, 2) * ctia);
+        rtia = sqrt(ltia / ctia) / qtia;
+
+        // input
+        isignal = (V(in, vss) - vin) / rin;
+        I(in, vss) <+ isignal;
+        I(iref, vss) <+ V(iref, vss) / riref;
+
+        // tia, a real pole and then the peaking pair
+        I(tpole) <+ (V(tpole) + ztia * isignal) / rpole;
+        I(tpole) <+ ddt(V(tpole)) / (`M_TWO_PI * ftia_real * rpole);
+        V(tdrive) <+ V(tpole);
+        I(tdrive, tseries) <+ V(tdrive, tseries) / rtia;
+        V(tcoil) <+ ltia * ddt(I(tcoil));
+        I(tia) <+ ctia * ddt(V(tia));
+
+        // converter reference low-pass
+        I(ref) <+ (V(ref) - V(tia)) / rpole;
+        I(ref) <+ ddt(V(ref)) / (`M_TWO_PI * fref * rpole);
+
+        // converter, offset correction at its loads
+        I(conv) <+ (V(conv) - gconv * (V(ref) - V(tia)) + V(correction)) / rpole;
+        I(conv) <+ ddt(V(conv)) / (`M_TWO_PI * fconv * rpole);
+
+        // limiting stages 1 and 2
+        I(stage1) <+ (V(stage1) - swing * tanh(gla * V(conv) / swing)) / rpole;
+        I(stage1) <+ ddt(V(stage1)) / (`M_TWO_PI * fla * rpole);
+        I(stage2) <+ (V(stage2) - swing * tanh(gla * V(stage1) / swing)) / rpole;
+        I(stage2) <+ ddt(V(stage2)) / (`M_TWO_PI * fla * rpole);
+
+        // The third stage has its pole at the pins: rout into cout and the load.
+        limited = swing * tanh(gla * V(stage2) / swing);
+        I(outp, vss) <+ (V(outp, vss) - vocm - limited / 2) / rout;
+        I(outp, vss) <+ cout * ddt(V(outp, vss));
+        I(outn, vss) <+ (V(outn, vss) - vocm + limited / 2) / rout;
+        I(outn, vss) <+ cout * ddt(V(outn, vss));
+
+        // offset loop, a lossy RC integrator of the output difference
+        I(correction) <+ (V(correction) - aos * V(outp, outn)) / rpole;
+        I(correction) <+ ddt(V(correction)) / (`M_TWO_PI * fos * rpole);
+    end
+endmodule

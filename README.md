@@ -73,6 +73,7 @@ best figure and reason. `make check` prints that list through the sign-off run.
 | `make check` | runs the Tcl unit tests and `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs the short benches once at nine crossings of the specification's ranges, outside CI, and writes `doc/crossings.md` |
 | `make layout` | draws `rgc_input` and `fb_amp` into `build/layout/` with Magic; `make check` runs it before the sign-off |
+| `make model` | compiles `model/oshtia_rx.va` with OpenVAF into `build/model/oshtia_rx.osdi`; `make all` and `make check` run it |
 | `make layout-png` | rewrites `doc/rgc_core_layout.png` from the drawn core through KLayout (`$PYTHON_EXE`), outside CI |
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
@@ -239,6 +240,7 @@ the mean photocurrent.
 | `headroom` | command bench `tools/headroom.tcl`, DC sweep of the photocurrent from 0 to 500 uA | `margin_mv`, least VDS - VDSAT of the signal path |
 | `mb_sweep` | command bench `tools/mb_sweep.tcl`, operating point and .noise at 17 MB widths from 1.8 to 1280 um | `noise_ratio`, `optimum_as_built_um`, `optimum_full_bandwidth_um` |
 | `res_noise` | a lone res_high_po against a plain resistor in .noise | `noise_ratio` |
+| `model` | command bench `model/fit.tcl`, block benches, the model's fit and its AC against the chain's | `bw_error_pct`, `model_bw_mhz`, `chain_bw_mhz`, the fitted parameters |
 
 `in_rms_na` is the converter output noise integrated from 1 kHz to 350 MHz, divided by
 the transimpedance at 50 MHz. The eye measurement decides each bit of the second pattern
@@ -315,6 +317,62 @@ cells and the parent's own wiring where a bench deck includes `cells/oshtia_rx.s
 `mb_sweep` reads the cells as text, because it rewrites MB's width in them. Signoff writes
 the extracted netlists into that text, so no include has to be followed.
 
+## Model
+
+`model/oshtia_rx.va` is a Verilog-A model of one channel with the ports of `oshtia_rx`
+(`in outp outn iref vdd vss`), so that a netlist can hold either. It is compiled by OpenVAF
+(`make model`) and loaded through `[spice] osdi` in `signoff/oshtia.toml`. An instance is
+`ndut in outp outn iref vdd 0 NAME` with a card `.model NAME oshtia_rx ...`, and every
+parameter left out takes its value from the tt fit. Only continuous-time terms are used,
+because OpenVAF compiles `cross`, `timer`, `transition`, `idtmod` and `absdelay` but gives
+wrong results with them. The model is noiseless and draws no supply current.
+
+| Part | Model | Parameters | Fitted from |
+|---|---|---|---|
+| Input | a resistance to the input bias level, and the reference pin a resistance to `vss` | `rin`, `vin`, `riref` | input impedance at 1 MHz, operating point |
+| TIA | transimpedance, a real pole and a series RLC into 1 pF for the peaking pair | `ztia`, `ftia_real`, `ftia`, `qtia` | `tia_out` per ampere at 1 MHz; least squares in dB from f3/20 to 1.5 f3 |
+| Converter | gain on the TIA output less its RC low-pass, then one pole | `gconv`, `fref`, `fconv` | converter output over `tia_out`: 20 MHz, lower -3 dB frequency, 400 MHz |
+| Stages 1 and 2 | `swing * tanh(gla * x / swing)`, then one pole | `gla`, `swing`, `fla` | middle stage at 1 MHz and 400 MHz, DC sweep of the output stage |
+| Stage 3 | the same limiter, each pin driven through `rout` around `vocm`, with `cout` on the pin | `rout`, `cout`, `vocm` | test current into the output stage, its pole at 400 MHz less the 200 fF board load |
+| Offset loop | a lossy RC integrator of `outp - outn`, subtracted at the converter | `aos`, `fos` | converter output over the loop input, at 1 mHz and its -3 dB frequency |
+
+The `model` bench (`model/fit.tcl`) fits the model at the corner it runs at. It builds three
+block benches on the sign-off cells, so the RGC core is extracted there as in the chain:
+
+- `front`: bias, `rgc_input` and `fb_amp` with the board's 1 pF photodiode at 5 uA, the
+  converter loaded by two limiting stages.
+- `stage`: a driver stage feeds a middle stage loaded by another stage, and an output stage
+  with 200 fF and its 25 fF wire. A copy with quiet inputs takes a test current for
+  `rout`, and a DC sweep of +-0.4 V at the driver gives the swing.
+- `offset`: the offset loop driving the converter's load taps, with the converter input at
+  the TIA output level and the loop inputs at the output common mode.
+
+Each gain is taken between the block's own pins, so that its source does not enter. The
+single poles are placed to give the measured magnitude at 400 MHz, where the chain's band
+edge lies, and the swing is the smaller of the two saturated output levels. The card goes
+into the run folder as `oshtia_fit.inc`. The fitted model and the transistor chain then run
+the AC of `benches/ac.sp` (5 uA, 10 kHz to 5 GHz at 40 points a decade), and the bandwidth
+of each is the last fall of `outp - outn` through 3 dB below its value at 50 MHz.
+`bw_error_pct` is the difference of the two in percent of the chain's. The low-frequency
+corners of both are printed beside it and not judged.
+
+Results of `signoff sim signoff/oshtia.toml model` at each corner, with the RGC core extracted:
+
+| Corner | `model_bw_mhz` | `chain_bw_mhz` | `bw_error_pct` | `model_lf_khz` | `chain_lf_khz` |
+|---|---|---|---|---|---|
+| tt | 408.3 | 410.9 | 0.65 | 489.5 | 495.6 |
+| ss_cold | 387.2 | 390.3 | 0.80 | 426.6 | 448.6 |
+| ss_hot | 332.4 | 340.9 | 2.50 | 380.5 | 372.1 |
+| ff_cold | 490.7 | 486.7 | 0.83 | 652.1 | 658.2 |
+| ff_hot | 360.2 | 354.9 | 1.51 | 589.5 | 593.7 |
+
+The locked row `model_bandwidth` holds `bw_error_pct` to 10 %. The project row `model_bw`
+holds the model's own bandwidth to at least 350 MHz, so that a circuit fault that the fit
+takes into the model still shows. It is missed at ss_hot, where the transistor chain itself
+reads 341 MHz from `in` to the outputs (against 374 MHz at the converter output, the
+`bandwidth` row), because the last stage's 1.05 kOhm output resistance and the 200 fF
+load add a pole near 500 MHz. One `model` run takes about 22 s here.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -322,6 +380,7 @@ the extracted netlists into that text, so no include has to be followed.
 | `cells/` | one block a file, and the parent |
 | `benches/` | ngspice decks, board includes, the generated PRBS7 stimulus |
 | `layout/` | `rgc_core.tcl`, the Magic script that draws `rgc_input` and `fb_amp` |
+| `model/` | the Verilog-A model and its fit |
 | `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report; Python: the layout picture |
 | `tests/` | tcltest suites (`tests/all.tcl`), their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations of the chain and of the drawn core, the locked limits, the pending list |

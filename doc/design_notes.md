@@ -295,3 +295,19 @@ extracted run one of them landed inside an echoed operating-point line, so `mb_s
 stopped with "no op ms x212 cgso". It now reads the log that ngspice writes with `-o`.
 Extracted fingers can also have drain and source the other way round, which gave a
 negative VDS and swapped capacitances; such fingers are turned round before use.
+
+## Model fit
+
+**Model 5 % narrow at tt.** A two-pole TIA fitted to its -3 dB frequency and its magnitude
+at half of it read 6 % low at 400 MHz, because the transistor TIA falls faster than two
+poles above its peak (0.1 of its flat value at 1 GHz, where the two-pole fit gives 0.19). A real
+pole beside the pair, with all three fitted by least squares in dB up to 1.5 times the
+-3 dB frequency, brings the fitted TIA within 2 % of the transistors up to 700 MHz at
+tt, ss_hot and ff_hot, and brought tt to 1.2 %.
+
+**Model 2.8 % narrow at both ss corners.** The converter and the stages roll off more
+gently than one pole below their -3 dB frequencies, so poles placed there read up to 3 %
+low per block at 400 MHz. They now give the measured magnitude at 400 MHz, which leaves
+2.5 % at ss_hot and less elsewhere. Measuring the middle stage between two stages, as in
+the chain, was tried and dropped: at ss_cold and ss_hot its gain there rises by 2 to 3 %
+between 200 and 400 MHz, which one pole cannot follow.
