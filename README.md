@@ -19,51 +19,53 @@ cancels the offset of the differential path. It runs from 1.71 to 1.89 V and fro
 
 ## Results
 
-Figures of the full sign-off run that `make check` makes (`signoff run signoff/oshtia.toml`),
-run by `.ci/run` from a fresh clone of commit e2c169a with an empty HOME on 2026-12-21;
-its verdict was SIGNOFF OPEN, with only the model row open. Every figure comes from the
-transistor schematic with junction areas and estimated wire loads. No layout is extracted
-yet, so the rows that the specification takes with the RGC core extracted are shown on the
-schematic, and the model row has no model yet.
+Figures of the full sign-off run that `make check` makes, run by `.ci/run` from a fresh
+clone of commit bf815bc with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF OPEN
+for `signoff/oshtia.toml`, with only the model row open, and SIGNOFF PASS for
+`signoff/rgc_core.toml`. Every chain figure comes from the transistor chain with the RGC
+core (`rgc_input`, `fb_amp`) extracted from its layout and the other blocks as
+schematics with junction areas and estimated wire loads. signoff labels such a row "met
+on the schematic", because part of the chain is still a schematic. The `res_noise` row
+simulates a lone resistor.
 
-| Row | Limit | tt | Worst, at | Status |
-|---|---|---|---|---|
-| Transimpedance of TIA and converter at 50 MHz | at least 60 dBOhm | 68.9 | 66.7, ff_hot | met on the schematic |
-| -3 dB bandwidth with 1 pF | at least 350 MHz (stretch 450) | 548 | 441, ss_hot | met on the schematic, stretch missed at ss_hot |
-| Low-frequency corner of the chain | 300 to 1000 kHz | 496 | 371, ss_hot; 660, ff_cold | met |
-| Input noise, 1 kHz to 350 MHz | at most 400 nA (stretch 300) | 304 | 358, ff_hot | met on the schematic, stretch missed |
-| MB width against the sweep's minimum | at most 1.10 | 1.0001 | 1.0008, ff_cold | met |
-| Output swing at 10 uApp, single-ended | at least 250 mVpp | 961 | 538, ff_hot | met |
-| Data-dependent jitter at 10 and 500 uApp | at most 0.2 UI | 0.019, 0.054 | 0.069, ss_hot at 500 uApp | met |
-| Bits wrong at the eye centre, 10 and 500 uApp | 0 | 0 | 0, every corner | met |
-| Supply power at 1.8 V, 27 C | at most 28 mW | 12.3, 12.8 | | met |
-| Residual output offset, 30 samples, 3 sigma | at most 20 mV | -9.6 to 9.9 | | met |
-| TIA loop phase margin | at least 45 deg | 59.6 | 56.7, ss_hot | met |
-| RGC loop phase margin | at least 45 deg | 97.0 | 92.5, ff_cold | met |
-| Offset loop phase margin | at least 45 deg | 89.4 | 88.2, ss_hot | met |
-| Settling after a supply ramp | at most 50 us | 26.4 | 33.3, ff_hot | met |
-| Model bandwidth against the transistors | at most 10 % | | | no model yet, pending |
-| Least VDS - VDSAT, 0 to 500 uA (project row) | at least 50 mV | 215 | 69, ss_cold | met |
-| The same at 1.71 and 1.89 V (project row) | at least 50 mV | 166, 202 | 65, ss_hot at 1.89 V | met |
-| Input noise at 1.71 and 1.89 V (project row) | at most 400 nA | 302, 305 | 360, ff_hot at 1.71 V | met on the schematic |
-| TIA loop phase margin at 1.71 and 1.89 V (project row) | at least 45 deg | 60.5, 58.9 | 50.4, ss_cold at 1.89 V | met |
-| Offset loop gain at 1 Hz (project row) | at least 5 | 580 | 196, ff_hot | met |
-| res_high_po noise against 4kT/R (project row) | 0.95 to 1.05 | 1.000 | 1.000 | met |
+| Row | Limit | tt | Worst, at | Netlist | Status |
+|---|---|---|---|---|---|
+| Transimpedance of TIA and converter at 50 MHz | at least 60 dBOhm | 68.9 | 66.7, ff_hot | core extracted | met |
+| -3 dB bandwidth with 1 pF | at least 350 MHz (stretch 450) | 477 | 374, ss_hot | core extracted | met, stretch missed at ss_hot |
+| Low-frequency corner of the chain | 300 to 1000 kHz | 497 | 373, ss_hot; 660 at most | core extracted | met |
+| Input noise, 1 kHz to 350 MHz | at most 400 nA (stretch 300) | 309 | 360, ff_hot | core extracted | met, stretch missed |
+| MB width against the sweep's minimum | at most 1.10 | 1.0001 | 1.0008, ff_cold | core extracted | met |
+| Output swing at 10 uApp, single-ended | at least 250 mVpp | 961 | 556, ff_hot | core extracted | met |
+| Data-dependent jitter at 10 and 500 uApp | at most 0.2 UI | 0.022, 0.072 | 0.083, ss_hot at 500 uApp | core extracted | met |
+| Bits wrong at the eye centre, 10 and 500 uApp | 0 | 0 | 0, every corner | core extracted | met |
+| Supply power at 1.8 V, 27 C | at most 28 mW | 12.3, 12.8 | | core extracted | met |
+| Residual output offset, 30 samples, 3 sigma | at most 20 mV | -11.9 to 9.7 | | core extracted | met |
+| TIA loop phase margin | at least 45 deg | 57.1 | 54.2, ss_hot | core extracted | met |
+| RGC loop phase margin | at least 45 deg | 97.0 | 92.5, ff_cold | core extracted | met |
+| Offset loop phase margin | at least 45 deg | 89.4 | 88.2, ss_hot | core extracted | met |
+| Settling after a supply ramp | at most 50 us | 26.7 | 33.6, ff_hot | core extracted | met |
+| Model bandwidth against the transistors | at most 10 % | | | | no model in this run, pending |
+| Least VDS - VDSAT, 0 to 500 uA (project row) | at least 50 mV | 221 | 67, ss_cold | core extracted | met |
+| The same at 1.71 and 1.89 V (project row) | at least 50 mV | 166, 210 | 67, ss_hot at 1.89 V | core extracted | met |
+| Input noise at 1.71 and 1.89 V (project row) | at most 400 nA | 307, 310 | 362, ff_hot at 1.71 V | core extracted | met |
+| TIA loop phase margin at 1.71 and 1.89 V (project row) | at least 45 deg | 56.4, 58.0 | 47.8, ss_cold at 1.89 V | core extracted | met |
+| Offset loop gain at 1 Hz (project row) | at least 5 | 580 | 196, ff_hot | core extracted | met |
+| res_high_po noise against 4kT/R (project row) | 0.95 to 1.05 | 1.000 | 1.000 | lone resistor | met |
+| RGC input resistance at 1 MHz, block alone (project row, `rgc_core`) | at most 30 Ohm | 15.3 | 23.7, ss_hot | extracted | met |
+| Feedback amplifier open-loop gain at 1 MHz, block alone (project row, `rgc_core`) | at least 26 dB | 30.0 | 29.4, ss_hot | extracted | met |
+| DRC (KLayout and Magic) and LVS of `rgc_input` and `fb_amp` | zero errors, match | | | layout | passed |
 
-Met on the schematic means that the row is taken with the RGC core extracted in the
-specification and that no layout exists yet. The rows hold at the five corners tt
-(1.8 V, 27 C), ss_cold (1.71 V, -40 C, high R and C), ss_hot (1.71 V, 125 C, high R and
-C), ff_cold (1.89 V, -40 C, low R and C) and ff_hot (1.89 V, 125 C, low R and C), and the
-offset row at tt with 30 fixed-seed mismatch samples. The three supply rows run each
-corner again at 1.71 and 1.89 V, which covers slow and cold at the high supply and fast
-and hot at the low one.
+The rows of `signoff/oshtia.toml` hold at the five corners tt (1.8 V, 27 C), ss_cold
+(1.71 V, -40 C, high R and C), ss_hot (1.71 V, 125 C, high R and C), ff_cold (1.89 V,
+-40 C, low R and C) and ff_hot (1.89 V, 125 C, low R and C), and the offset row at tt with
+30 fixed-seed mismatch samples. The three supply rows run each corner again at 1.71 and
+1.89 V, which covers slow and cold at the high supply and fast and hot at the low one.
+The two block rows of `signoff/rgc_core.toml` run at tt, ss_hot and ff_cold.
 
 The crossings of process and passives that CI does not run (sf and fs, slow with low R
-and C, fast with high R and C) are in `doc/crossings.md`, written by `make crossings` at
-commit cda2b95, which has the same circuits. Every row is met there on the schematic, with
-at worst 361 nA of noise, 430 MHz of bandwidth, 59 mV of headroom and 50 degrees of TIA
-margin. Rows not met, and parts not built yet, are listed in `signoff/pending` with their
-best figure and reason. `make check` prints that list through the sign-off run.
+and C, fast with high R and C) are in `doc/crossings.md`, written by `make crossings`.
+Rows not met, and parts not built yet, are listed in `signoff/pending` with their best
+figure and reason. `make check` prints that list through the sign-off run.
 
 ## Use
 
@@ -76,10 +78,12 @@ best figure and reason. `make check` prints that list through the sign-off run.
 | `make layout-png` | rewrites `doc/rgc_core_layout.png` from the drawn core through KLayout (`$PYTHON_EXE`), outside CI |
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
-One `eye` transient of the whole chain (two pattern periods, 512 ns) takes about 32 s of
-wall time here. The whole of `.ci/run` from a fresh clone took 56 s on this machine's
-eight cores (the run named under Results), 53 s of it in the sign-off run, and
-`make crossings` took 5 min 18 s on two cores.
+With the RGC core extracted, the chain netlist holds about 770 device instances, one for
+each drawn finger, and one `eye` transient took 8 minutes at tt in the run named under
+Results. The run named under
+Results took 20 min 38 s of wall time from a fresh clone on this machine's eight cores,
+while `make crossings` ran beside it on two. `make crossings` takes 7 to 10 minutes a
+crossing, about 70 minutes in all.
 
 The project needs these tools on the machine: `signoff`, the sign-off command, whose
 last line is the verdict (only `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that
