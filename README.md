@@ -394,9 +394,8 @@ lines say that it is a deliberate test bug, applied by signoff to a copy of the 
 | `m1_well_tap_to_vss` | the tap of M1's p-well is tied to `vss` instead of `in` in the layout script | `signoff/rgc_core.toml` | `lvs` | `signoff run signoff/rgc_core.toml --only faults`: passed (LVS of `rgc_input` fails on M1's body) |
 
 The first fault reaches the model because the fit reads the changed stage, and the
-model's own row fails with it. (In that run the model also lost its agreement, 18 % at
-ss_hot, because the fit places single poles for a response that the fault makes far from
-one.)
+model's own row fails with it. In that run the model also missed its agreement row, by
+18 % at ss_hot.
 
 ## Layout of the repository
 
