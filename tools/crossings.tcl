@@ -382,8 +382,8 @@ proc crossings::report {data info benches} {
         page records them. Each crossing is one `signoff sim` call with the benches $list,\
         so every row is judged at that crossing alone, including the rows that the limits hold\
         to tt. The offset bench runs nominal only (`--samples 0`), so the offset row, which\
-        needs mismatch samples, is not judged. The eye runs at 10 and 500 uApp. mb_sweep and\
-        res_noise are not run, and the model row has no bench yet." ""
+        needs mismatch samples, is not judged. The eye runs at 10 and 500 uApp. mb_sweep,\
+        res_noise and the model are not run." ""
     lappend lines "Each crossing is named after the locked corner that it departs from,\
         followed by what differs." ""
 
