@@ -20,9 +20,8 @@ cancels the offset of the differential path. It runs from 1.71 to 1.89 V and fro
 ## Results
 
 Figures of the full sign-off run that `make check` makes, run by `.ci/run` from a fresh
-clone of commit bf815bc with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF OPEN
-for `signoff/oshtia.toml`, with only the model row open, and SIGNOFF PASS for
-`signoff/rgc_core.toml`. Every chain figure comes from the transistor chain with the RGC
+clone of commit 1d62608 with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
+for `signoff/oshtia.toml` and for `signoff/rgc_core.toml`. Every chain figure comes from the transistor chain with the RGC
 core (`rgc_input`, `fb_amp`) extracted from its layout and the other blocks as
 schematics with junction areas and estimated wire loads. signoff labels such a row "met
 on the schematic", because part of the chain is still a schematic. The `res_noise` row
@@ -44,9 +43,9 @@ simulates a lone resistor.
 | RGC loop phase margin | at least 45 deg | 97.0 | 92.5, ff_cold | core extracted | met |
 | Offset loop phase margin | at least 45 deg | 89.4 | 88.2, ss_hot | core extracted | met |
 | Settling after a supply ramp | at most 50 us | 26.7 | 33.6, ff_hot | core extracted | met |
-| Model bandwidth against the transistors | at most 10 % | 0.65 | 2.5, ss_hot | model against core extracted | met in the model runs (Model) |
-| Model bandwidth, `in` to the outputs (project row) | at least 300 MHz | 408 | 332, ss_hot | model | met in the model runs (Model) |
-| Planted faults, each turning its item failing | 3 | | | | caught in the runs named under Faults |
+| Model bandwidth against the transistors | at most 10 % | 0.65 | 2.5, ss_hot | model against core extracted | met |
+| Model bandwidth, `in` to the outputs (project row) | at least 300 MHz | 408 | 332, ss_hot | model | met |
+| Planted faults, each turning its item failing | 3 | | | | all caught |
 | Least VDS - VDSAT, 0 to 500 uA (project row) | at least 50 mV | 221 | 67, ss_cold | core extracted | met |
 | The same at 1.71 and 1.89 V (project row) | at least 50 mV | 166, 210 | 67, ss_hot at 1.89 V | core extracted | met |
 | Input noise at 1.71 and 1.89 V (project row) | at most 400 nA | 307, 310 | 362, ff_hot at 1.71 V | core extracted | met |
@@ -62,9 +61,7 @@ The rows of `signoff/oshtia.toml` hold at the five corners tt (1.8 V, 27 C), ss_
 -40 C, low R and C) and ff_hot (1.89 V, 125 C, low R and C), and the offset row at tt with
 30 fixed-seed mismatch samples. The three supply rows run each corner again at 1.71 and
 1.89 V, which covers slow and cold at the high supply and fast and hot at the low one.
-The two block rows of `signoff/rgc_core.toml` run at tt, ss_hot and ff_cold. The model
-rows and the planted faults came after the run named above, so their figures come from
-the runs named in the Model and Faults sections.
+The two block rows of `signoff/rgc_core.toml` run at tt, ss_hot and ff_cold.
 
 The crossings of process and passives that CI does not run (sf and fs, slow with low R
 and C, fast with high R and C) are in `doc/crossings.md`, written by `make crossings`.
@@ -84,9 +81,9 @@ figure and reason. `make check` prints that list through the sign-off run.
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
 With the RGC core extracted, the chain netlist holds about 770 device instances, one for
-each drawn finger, and one `eye` transient took 8 minutes at tt in the run named under
-Results. That run took 20 min 38 s of wall time from a fresh clone on this machine's eight cores,
-while `make crossings` ran beside it on two. `make crossings` takes 7 to 10 minutes a
+each drawn finger, and one `eye` transient takes several minutes (8 at tt while the
+machine was shared). The run named under Results took 21 min 24 s of wall time from a
+fresh clone on this machine's eight cores, while `make crossings` ran beside it on two. `make crossings` takes 7 to 10 minutes a
 crossing, about 70 minutes in all.
 
 The project needs these tools on the machine: `signoff`, the sign-off command, whose
@@ -363,8 +360,8 @@ of each is the last fall of `outp - outn` through 3 dB below its value at 50 MHz
 `bw_error_pct` is the difference of the two in percent of the chain's. The low-frequency
 corners of both are printed beside it and not judged.
 
-Results of `signoff sim signoff/oshtia.toml model` at each corner at commit acc6131 (the
-same circuits and model as now), model against the chain with the RGC core extracted:
+Results of the `model` bench in the run named under Results, model against the chain
+with the RGC core extracted:
 
 | Corner | `model_bw_mhz` | `chain_bw_mhz` | `bw_error_pct` | `model_lf_khz` | `chain_lf_khz` |
 |---|---|---|---|---|---|
@@ -393,6 +390,8 @@ lines say that it is a deliberate test bug, applied by signoff to a copy of the 
 | `offset_loop_inputs_swapped` | the offset loop senses `outn` and `outp` the wrong way round, so its feedback is positive | `signoff/oshtia.toml` | `spec:offset_loop_gain` | `offset` at tt: loop gain 0.0005, output offset -977 mV |
 | `m1_well_tap_to_vss` | the tap of M1's p-well is tied to `vss` instead of `in` in the layout script | `signoff/rgc_core.toml` | `lvs` | `signoff run signoff/rgc_core.toml --only faults`: passed (LVS of `rgc_input` fails on M1's body) |
 
+In the run named under Results, every fault turned its item failing (the `faults` check
+passed 2 of 2 in `signoff/oshtia.toml` and 1 of 1 in `signoff/rgc_core.toml`).
 The first fault reaches the model because the fit reads the changed stage, and the
 model's own row fails with it. In that run the model also missed its agreement row, by
 18 % at ss_hot.
