@@ -64,8 +64,10 @@ The rows of `signoff/oshtia.toml` hold at the five corners tt (1.8 V, 27 C), ss_
 The two block rows of `signoff/rgc_core.toml` run at tt, ss_hot and ff_cold.
 
 The crossings of process and passives that CI does not run (sf and fs, slow with low R
-and C, fast with high R and C) are in `doc/crossings.md`, written by `make crossings`.
-Rows not met, and parts not built yet, are listed in `signoff/pending` with their best
+and C, fast with high R and C) are in `doc/crossings.md`, written by `make crossings` at
+commit bf815bc, which has the same circuits and layout. Every row is met there with the
+RGC core extracted, with at worst 364 nA of noise, 373 MHz of bandwidth, 57 mV of headroom
+and 47.8 degrees of TIA margin; only the two stretch rows are missed. Rows not met, and parts not built yet, are listed in `signoff/pending` with their best
 figure and reason. `make check` prints that list through the sign-off run.
 
 ## Use
@@ -83,13 +85,14 @@ figure and reason. `make check` prints that list through the sign-off run.
 With the RGC core extracted, the chain netlist holds about 770 device instances, one for
 each drawn finger, and one `eye` transient takes several minutes (8 at tt while the
 machine was shared). The run named under Results took 21 min 24 s of wall time from a
-fresh clone on this machine's eight cores, while `make crossings` ran beside it on two. `make crossings` takes 7 to 10 minutes a
-crossing, about 70 minutes in all.
+fresh clone on this machine's eight cores, while `make crossings` ran beside it on two.
+`make crossings` took 90 minutes on two cores, 7 to 13 minutes a crossing, with CI runs
+beside it.
 
 The project needs these tools on the machine: `signoff`, the sign-off command, whose
 last line is the verdict (only `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that
-everything that failed is on the pending list); ngspice; Magic; tclsh 8.6 with tcltest;
-and the sky130A PDK under `$PDK_ROOT`. The layout picture also needs KLayout's Python
+everything that failed is on the pending list); ngspice; Magic; OpenVAF; tclsh 8.6 with
+tcltest; and the sky130A PDK under `$PDK_ROOT`. The layout picture also needs KLayout's Python
 module, which `$PYTHON_EXE` has. `.ci/run` installs Tcl and make from the distribution when
 they are missing and stops with a message when a tool that no package provides is
 missing.
