@@ -342,14 +342,7 @@ proc fit::simulate {dir name text {parts {}}} {
         file delete [file join $dir [expr {$part eq "" ? "$name.dat" : "${name}_$part.dat"}]]
     }
     write [file join $dir $name.sp] $text
-    set previous [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b -o $name.log $name.sp 2>@1} message]
-    set log [expr {[file isfile $name.log] ? [terminals::contents $name.log] : ""}]
-    cd $previous
-    if {$failed} {
-        error "ngspice failed on $dir/$name.sp: $message\n$log"
-    }
+    set log [deck::ngspice $dir $name]
     if {[regexp -line -nocase \
             {^.*(\merror\M|aborted|timestep too small|no such command|unable to open|failed!).*$} \
             $log line]} {

@@ -40,3 +40,17 @@ proc deck::compose {text header cells {local {}}} {
     }
     return [join $result \n]
 }
+
+# ngspice on NAME.sp in dir, with its own log NAME.log, which is returned. The log is
+# written by ngspice itself, because its notes on stderr land inside echoed lines.
+proc deck::ngspice {dir name} {
+    set previous [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b -o $name.log $name.sp 2>@1} message]
+    set log [expr {[file isfile $name.log] ? [terminals::contents $name.log] : ""}]
+    cd $previous
+    if {$failed} {
+        error "ngspice failed on [file join $dir $name.sp]: $message\n$log"
+    }
+    return $log
+}

@@ -400,13 +400,7 @@ proc mb::simulate {deck path} {
     set channel [open $path w]
     puts $channel $deck
     close $channel
-    # ngspice writes its own log, because notes on stderr land inside echoed lines
-    set logfile [file rootname [file tail $path]].log
-    set failed [catch {exec ngspice -b -o $logfile [file tail $path] 2>@1} message]
-    set log [expr {[file isfile $logfile] ? [terminals::contents $logfile] : ""}]
-    if {$failed} {
-        error "ngspice failed on $path:\n$message\n$log"
-    }
+    set log [deck::ngspice [file dirname $path] [file rootname [file tail $path]]]
     set result {}
     foreach name {in_na mb_na mb_thermal_na mb_flicker_na} {
         if {![regexp -line "^$name = (\\S+)\\s*\$" $log -> value] || ![is_number $value]} {
