@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus model stimulus-check check test signoff eye crossings layout layout-png clean
+.PHONY: all stimulus model stimulus-check check test signoff eye crossings long-eyes layout layout-png clean
 
 all: stimulus model
 
@@ -67,6 +67,10 @@ eye: all
 # every block's short benches at the crossings of the specified ranges, outside CI
 crossings: all
 	tclsh tools/crossings.tcl build/crossings doc/crossings.md
+
+# long eyes of the model fitted at every corner, and its sensitivity, outside CI
+long-eyes: all layout
+	tclsh model/long_eyes.tcl build/long_eyes doc/long_eyes.md
 
 clean:
 	rm -rf build

@@ -335,14 +335,17 @@ proc fit::write {path text} {
 }
 
 # One ngspice run in the run folder, with the data files that it writes
-# (NAME_PART.dat, or NAME.dat for an empty part) removed first. ngspice goes
-# on after many errors, so its log is searched as well.
+# (NAME_PART.dat, or NAME.dat for an empty part) removed first
 proc fit::simulate {dir name text {parts {}}} {
     foreach part $parts {
         file delete [file join $dir [expr {$part eq "" ? "$name.dat" : "${name}_$part.dat"}]]
     }
     write [file join $dir $name.sp] $text
-    set log [deck::ngspice $dir $name]
+    return [check_log $name [deck::ngspice $dir $name]]
+}
+
+# ngspice goes on after many errors, so its log is searched for them
+proc fit::check_log {name log} {
     if {[regexp -line -nocase \
             {^.*(\merror\M|aborted|timestep too small|no such command|unable to open|failed!).*$} \
             $log line]} {

@@ -42,7 +42,7 @@ proc write_wave {args} {
     array set option {
         ui 2e-9 start 4e-9 bits 254 latency 3 rise 0.3 fall 0.3 edge 0.05
         one 0.35 zero -0.35 levels {} outp 0.5 outn 0.5 common 0.9
-        vsup {0 1.8} isup {0 5e-3} stop {} extra {} swap 0
+        vsup {0 1.8} isup {0 5e-3} stop {} extra {} swap 0 order 7 supply 1
     }
     foreach {name value} $args {
         set key [string range $name 1 end]
@@ -60,7 +60,7 @@ proc write_wave {args} {
     set points {0 0.0}
     set previous 0.0
     set k 0
-    foreach bit [prbs::sequence $option(bits)] {
+    foreach bit [prbs::sequence $option(bits) $option(order)] {
         set level [expr {$bit ? $option(one) : $option(zero)}]
         if {[dict exists $option(levels) $k]} {
             set level [dict get $option(levels) $k]
@@ -93,14 +93,18 @@ proc write_wave {args} {
     set vsup [pwl_sample $option(vsup) $times]
     set isup [pwl_sample $option(isup) $times]
     set channel [file tempfile path .data]
-    puts $channel "time outp outn vsup isup"
+    puts $channel [expr {$option(supply) ? "time outp outn vsup isup" : "time outp outn"}]
     foreach time $times d $difference v $vsup i $isup {
         set p [expr {$option(common) + $option(outp) * $d}]
         set n [expr {$option(common) - $option(outn) * $d}]
         if {$option(swap)} {
             lassign [list $n $p] p n
         }
-        puts $channel [format "%s %.9e %.9e %.9e %.9e" $time $p $n $v $i]
+        if {$option(supply)} {
+            puts $channel [format "%s %.9e %.9e %.9e %.9e" $time $p $n $v $i]
+        } else {
+            puts $channel [format "%s %.9e %.9e" $time $p $n]
+        }
     }
     close $channel
     return $path
@@ -339,5 +343,81 @@ test eye-8.10 {bad option value} -setup {
 } -cleanup {
     file delete $path
 } -match regexp -result {^1 eye: -bits must be an integer}
+
+# longer patterns, measured in this process
+
+source $eye
+
+# figures of eye::measure on a wave without supply columns
+proc long_eye {waveOptions order bits first} {
+    set path [write_wave -supply 0 -order $order -bits $bits {*}$waveOptions]
+    set status [catch {
+        eye::measure [eye::read_wave $path {time outp outn}] 2e-9 4e-9 $bits $order $first
+    } result]
+    file delete $path
+    if {$status} {
+        error $result
+    }
+    return $result
+}
+
+# Each bit adds a twentieth of the previous bit's level, so the weakest
+# one is 0.35 - 0.05 and the eye is 600 mV high.
+proc isi_levels {order bits} {
+    set levels {}
+    set previous 0
+    set k 0
+    foreach bit [prbs::sequence $bits $order] {
+        set level [expr {($bit ? 0.35 : -0.35) + ($previous ? 0.05 : -0.05)}]
+        lappend levels $k $level
+        set previous $bit
+        incr k
+    }
+    return $levels
+}
+
+set sent15 [prbs::sequence 600 15]
+set weak15 [lsearch -start 300 $sent15 1]
+
+test eye-9.1 {PRBS15 ideal eye after a lead} -body {
+    set figures [long_eye {} 15 600 100]
+    list [dict get $figures errors] [near [dict get $figures height_mv] 700 1] \
+        [near [dict get $figures swing_mvpp] 350 1] [near [dict get $figures ddj_ui] 0 0.005] \
+        [dict exists $figures power_mw]
+} -result {0 700 350 0 0}
+
+test eye-9.2 {PRBS15 wave read as PRBS7 has wrong bits} -body {
+    expr {[dict get [long_eye {-order 15} 7 600 100] errors] > 0}
+} -result 1
+
+test eye-9.3 {ISI of a twentieth of the previous bit} -body {
+    set figures [long_eye [list -levels [isi_levels 15 600]] 15 600 100]
+    list [dict get $figures errors] [near [dict get $figures height_mv] 600 1]
+} -result {0 600}
+
+test eye-9.4 {weak one before the first measured bit is left out} -body {
+    set levels [list $weak15 0.1]
+    list [near [dict get [long_eye [list -levels $levels] 15 600 [expr {$weak15 + 10}]] \
+            height_mv] 700 1] \
+        [near [dict get [long_eye [list -levels $levels] 15 600 [expr {$weak15 - 10}]] \
+            height_mv] 450 1]
+} -result {700 450}
+
+test eye-9.5 {first measured bit too early} -body {
+    long_eye {} 15 600 8
+} -returnCodes error -result {first measured bit '8' must leave 9 bits before it and 8 after}
+
+test eye-9.6 {unknown order} -body {
+    long_eye {} 15 600 100
+    eye::measure {} 2e-9 4e-9 600 9 100
+} -returnCodes error -result {no PRBS of order '9', known: 7, 15}
+
+test eye-9.7 {supply columns asked of a file without them} -setup {
+    set path [write_wave -supply 0]
+} -body {
+    eye::read_wave $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*header is 'time outp outn', expected 'time outp outn vsup isup'}
 
 cleanupTests

@@ -1,4 +1,4 @@
-# Eye figures of a PRBS7 transient written by ngspice wrdata
+# Eye figures of a PRBS transient written by ngspice wrdata
 
 source [file join [file dirname [file normalize [info script]]] prbs.tcl]
 
@@ -16,8 +16,10 @@ proc eye::is_number {text} {
 }
 
 # wrdata file
-proc eye::read_wave {path} {
-    variable columns
+proc eye::read_wave {path {columns ""}} {
+    if {$columns eq ""} {
+        set columns $eye::columns
+    }
     if {![file isfile $path]} {
         fail "$path: no such file"
     }
@@ -110,11 +112,17 @@ proc eye::peak_to_peak {values} {
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
 
-proc eye::measure {wave ui start bits} {
-    # The last pattern period is measured, which is the second one at
-    # the default 254 bits.
-    set period $prbs::period
-    set first [expr {$bits - $period}]
+# Bits first to bits - 1 of a PRBS of the given order are measured, by
+# default the last pattern period, which is the second one at 254 bits.
+proc eye::measure {wave ui start bits {order 7} {first ""}} {
+    set period [prbs::period $order]
+    if {$first eq ""} {
+        set first [expr {$bits - $period}]
+    }
+    if {![string is integer -strict $first] || $first < 9 || $first + 8 > $bits} {
+        fail "first measured bit '$first' must leave 9 bits before it and 8 after"
+    }
+    set measured [expr {$bits - $first}]
     set from [expr {$start + $first * $ui}]
     set to [expr {$start + $bits * $ui}]
     set times [dict get $wave time]
@@ -192,8 +200,8 @@ proc eye::measure {wave ui start bits} {
     }
 
     # whole-bit latency of 0 to 8, the one with fewest errors is kept
-    set sent [prbs::sequence $bits]
-    set errors $period
+    set sent [prbs::sequence $bits $order]
+    set errors [expr {$measured + 1}]
     foreach latency {0 1 2 3 4 5 6 7 8} {
         set expected [lrange $sent [expr {$first - $latency - $wrap}] \
             [expr {$bits - 1 - $latency - $wrap}]]
@@ -224,6 +232,14 @@ proc eye::measure {wave ui start bits} {
     set swing [expr {min([peak_to_peak [dict get $window outp]],
         [peak_to_peak [dict get $window outn]])}]
 
+    set result [dict create errors $errors \
+        height_mv [format %.3f [expr {$height * 1e3}]] \
+        swing_mvpp [format %.3f [expr {$swing * 1e3}]] \
+        ddj_ui [format %.4f $ddj]]
+    if {![dict exists $window vsup]} {
+        return $result
+    }
+
     # mean supply power
     set energy 0.0
     set t0 [lindex $times 0]
@@ -236,12 +252,8 @@ proc eye::measure {wave ui start bits} {
         set p0 $p1
     }
     set power [expr {$energy / ($to - $from)}]
-
-    return [dict create errors $errors \
-        height_mv [format %.3f [expr {$height * 1e3}]] \
-        swing_mvpp [format %.3f [expr {$swing * 1e3}]] \
-        ddj_ui [format %.4f $ddj] \
-        power_mw [format %.3f [expr {$power * 1e3}]]]
+    dict set result power_mw [format %.3f [expr {$power * 1e3}]]
+    return $result
 }
 
 proc eye::main {arguments} {

@@ -1,0 +1,3 @@
+oshtia model fit: the fitted model
+.param vdd=high
+.temp 125
