@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus model stimulus-check check test signoff eye crossings layout layout-png clean
+.PHONY: all stimulus model stimulus-check check test signoff eye crossings layout layout-png plots clean
 
 all: stimulus model
 
@@ -67,6 +67,26 @@ eye: all
 # every block's short benches at the crossings of the specified ranges, outside CI
 crossings: all
 	tclsh tools/crossings.tcl build/crossings doc/crossings.md
+
+# datasheet plots in doc/ from fresh runs at tt and ss_hot, outside CI
+PLOTS := build/plots
+PLOT_SIM := signoff sim signoff/oshtia.toml
+
+plots: all build/python/matplotlib/__init__.py
+	@mkdir -p build
+	$(MAKE) layout
+	rm -rf $(PLOTS)
+	$(PLOT_SIM) ac --corner tt --samples 0 -j 2 --out $(PLOTS)/ac_tt
+	$(PLOT_SIM) ac --corner ss_hot --samples 0 -j 2 --out $(PLOTS)/ac_ss_hot
+	$(PLOT_SIM) noise --corner tt --samples 0 -j 2 --out $(PLOTS)/noise_tt
+	$(PLOT_SIM) eye --corner tt --samples 0 -j 2 --out $(PLOTS)/eye_tt
+	$(PLOT_SIM) mb_sweep --corner tt --samples 0 -j 2 --out $(PLOTS)/mb_sweep_tt
+	PYTHONPATH=build/python $(PYTHON_EXE) tools/plots.py $(PLOTS) doc
+	@cat $(PLOTS)/made.txt
+
+# matplotlib for the plots, from PyPI into build/python once
+build/python/matplotlib/__init__.py:
+	$(PYTHON_EXE) -m pip install --target build/python matplotlib
 
 clean:
 	rm -rf build

@@ -53,5 +53,10 @@ echo "peaking_db = $&peak"
 echo "rin_1m_ohm = $&rin_1m_ohm"
 echo "rin_50m_ohm = $&rin_50m_ohm"
 echo "rin_350m_ohm = $&rin_350m_ohm"
+
+* curves for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat zdb rin
 .endc
 .end

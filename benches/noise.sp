@@ -40,5 +40,9 @@ echo "density_100k_pa = $&d100k"
 echo "density_1meg_pa = $&d1meg"
 echo "density_10meg_pa = $&d10meg"
 echo "check: last density point at $&f10meg Hz"
+
+* density curve for the datasheet plot
+set wr_vecnames
+wrdata noise.dat dens
 .endc
 .end

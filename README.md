@@ -80,6 +80,7 @@ figure and reason. `make check` prints that list through the sign-off run.
 | `make layout` | draws `rgc_input` and `fb_amp` into `build/layout/` with Magic; `make check` runs it before the sign-off |
 | `make model` | compiles `model/oshtia_rx.va` with OpenVAF into `build/model/oshtia_rx.osdi`; `make all` and `make check` run it |
 | `make layout-png` | rewrites `doc/rgc_core_layout.png` from the drawn core through KLayout (`$PYTHON_EXE`), outside CI |
+| `make plots` | runs `ac` at tt and ss_hot, `noise`, `eye` and `mb_sweep` at tt into `build/plots/`, and rewrites the datasheet plots `doc/plot_*.png` from them with `tools/plots.py` (`$PYTHON_EXE`, matplotlib installed from PyPI into `build/python/` on the first run), outside CI. `build/plots/made.txt` names the commit and date of the plots. |
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
 With the RGC core extracted, the chain netlist holds about 770 device instances, one for
@@ -256,6 +257,11 @@ peak-to-peak spread of the zero crossings against the bit grid. The `rin` figure
 impedance looking into the receiver's input, without the photodiode, taken through a 0 V
 source between the board and the input pin.
 
+For the plots, `ac` also writes `ac.dat` into its run folder (`zdb`, the transimpedance
+of TIA and converter in dBOhm, and `rin` against frequency) and `noise` writes `noise.dat`
+(`dens`, the referred density in pA per root Hz). The eye plot folds `eye.dat` of the
+second pattern period over 2 UI.
+
 `mb_sweep` finds MB, M1, MS and the booster MIM by their terminals, like the other
 benches below, and scales every finger of MB by its instance name. Each width
 prints its input noise, MB's share of it, the booster term of the RGC noise equation for
@@ -407,7 +413,7 @@ model's own row fails with it. In that run the model also missed its agreement r
 | `benches/` | ngspice decks, board includes, the generated PRBS7 stimulus |
 | `layout/` | `rgc_core.tcl`, the Magic script that draws `rgc_input` and `fb_amp` |
 | `model/` | the Verilog-A model and its fit |
-| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report; Python: the layout picture |
+| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report; Python: the layout picture and the datasheet plots |
 | `tests/` | tcltest suites (`tests/all.tcl`), their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the chain and of the drawn core, the locked limits, the pending list |
-| `doc/` | design review, design notes, the crossings report that `make crossings` writes, the layout picture that `make layout-png` writes |
+| `doc/` | design review, design notes, the crossings report that `make crossings` writes, the layout picture that `make layout-png` writes, the plots that `make plots` writes |
