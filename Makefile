@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus model stimulus-check check test signoff eye crossings long-eyes layout layout-png clean
+.PHONY: all stimulus model stimulus-check check test signoff eye crossings long-eyes layout layout-png plots clean
 
 all: stimulus model
 
@@ -71,6 +71,26 @@ crossings: all
 # long eyes of the model fitted at every corner, and its sensitivity, outside CI
 long-eyes: all layout
 	tclsh model/long_eyes.tcl build/long_eyes doc/long_eyes.md
+
+# datasheet plots in doc/ from fresh runs at tt and ss_hot, outside CI
+PLOTS := build/plots
+PLOT_SIM := signoff sim signoff/oshtia.toml
+
+plots: all build/python/matplotlib/__init__.py
+	@mkdir -p build
+	$(MAKE) layout
+	rm -rf $(PLOTS)
+	$(PLOT_SIM) ac --corner tt --samples 0 -j 2 --out $(PLOTS)/ac_tt
+	$(PLOT_SIM) ac --corner ss_hot --samples 0 -j 2 --out $(PLOTS)/ac_ss_hot
+	$(PLOT_SIM) noise --corner tt --samples 0 -j 2 --out $(PLOTS)/noise_tt
+	$(PLOT_SIM) eye --corner tt --samples 0 -j 2 --out $(PLOTS)/eye_tt
+	$(PLOT_SIM) mb_sweep --corner tt --samples 0 -j 2 --out $(PLOTS)/mb_sweep_tt
+	PYTHONPATH=build/python $(PYTHON_EXE) tools/plots.py $(PLOTS) doc
+	@cat $(PLOTS)/made.txt
+
+# matplotlib for the plots, from PyPI into build/python once
+build/python/matplotlib/__init__.py:
+	$(PYTHON_EXE) -m pip install --target build/python matplotlib
 
 clean:
 	rm -rf build
