@@ -12,8 +12,9 @@ ac lin 1 50e6 50e6
 let z50 = mag(v(xdut.xcore.c0p) - v(xdut.xcore.c0n))
 set zplot = $curplot
 
-* no klu here, it breaks .noise
-noise v(xdut.xcore.c0p, xdut.xcore.c0n) ipd dec 20 1k 350meg 1
+* No klu here, it breaks .noise. A decade sweep stops at its last point below the
+* stop frequency, so 68 points a decade are used: they put that point at 350.04 MHz.
+noise v(xdut.xcore.c0p, xdut.xcore.c0n) ipd dec 68 1k 350.1meg 1
 
 * converter output noise over the band, referred by the gain at 50 MHz
 setplot noise2
@@ -29,11 +30,11 @@ write noise_sources.raw all
 setplot noise1
 let dens = 1e12 * onoise_spectrum / {$zplot}.z50
 let d1k = dens[0]
-let d10k = dens[20]
-let d100k = dens[40]
-let d1meg = dens[60]
-let d10meg = dens[80]
-let f10meg = frequency[80]
+let d10k = dens[68]
+let d100k = dens[136]
+let d1meg = dens[204]
+let d10meg = dens[272]
+let f10meg = frequency[272]
 echo "density_1k_pa = $&d1k"
 echo "density_10k_pa = $&d10k"
 echo "density_100k_pa = $&d100k"

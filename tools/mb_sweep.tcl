@@ -195,10 +195,10 @@ proc mb::deck {header netlist probes shape} {
         "ac lin 1 50e6 50e6" \
         "set zplot = \$curplot" \
         "let z50 = mag(v(xdut.xcore.c0p) - v(xdut.xcore.c0n))" \
-        "ac dec 20 1k 350meg" \
+        "ac dec 68 1k 350.1meg" \
         "let shape = mag(v(xdut.xcore.c0p) - v(xdut.xcore.c0n)) / {\$zplot}.z50" \
         "wrdata $shape shape" \
-        "noise v(xdut.xcore.c0p, xdut.xcore.c0n) ipd dec 20 1k 350meg 1" \
+        "noise v(xdut.xcore.c0p, xdut.xcore.c0n) ipd dec 68 1k 350.1meg 1" \
         "let in_na = 1e9 * onoise_total / {\$zplot}.z50" \
         "echo \"in_na = \$&in_na\"" \
         "let mb_na = 1e9 * sqrt($share) / {\$zplot}.z50" \

@@ -19,8 +19,10 @@ PATTERN_START = 4e-9
 PATTERN_BITS = 127
 BAND_EDGE = 350e6
 EYE_STEP = 10e-12
-# The .noise sweeps at 20 points a decade end on their last point below 350 MHz (316 MHz).
-NOISE_STOP = 1e3 * 10 ** (math.floor(20 * math.log10(BAND_EDGE / 1e3)) / 20)
+# The .noise sweeps run at 68 points a decade to 350.1 MHz and end on their last point
+# below it, 350.04 MHz.
+NOISE_POINTS = 68
+NOISE_STOP = 1e3 * 10 ** (math.floor(NOISE_POINTS * math.log10(350.1e6 / 1e3)) / NOISE_POINTS)
 WIDTH_PX = 640
 HEIGHT_PX = 400
 DPI = 100

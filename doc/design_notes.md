@@ -311,3 +311,20 @@ low per block at 400 MHz. They now give the measured magnitude at 400 MHz, which
 2.5 % at ss_hot and less elsewhere. Measuring the middle stage between two stages, as in
 the chain, was tried and dropped: at ss_cold and ss_hot its gain there rises by 2 to 3 %
 between 200 and 400 MHz, which one pole cannot follow.
+
+## Noise band and long eyes
+
+**Input noise integrated to 316 MHz.** The noise bench and the MB sweep ran `.noise` at
+20 points a decade from 1 kHz with a stop of 350 MHz. A decade sweep ends on its last
+point below the stop, which was 316 MHz, so `in_rms_na` left out the top of the band and
+read 5 % low (309.1 nA at tt against 325.7 nA to 350 MHz). This was found when the noise
+density was plotted. Both sweeps now run at 68 points a decade to 350.1 MHz, whose last
+point is 350.04 MHz. The worst figure of the locked corners rose from 362.3 nA to
+377.9 nA (ff_hot at 1.71 V, `signoff sim signoff/oshtia.toml noise --corner ff_hot`),
+still inside the 400 nA limit. The MB width sweep keeps its least at the chosen 20 um at tt.
+
+**Equal times in a PRBS15 eye of the model.** One long eye (tt, PRBS15 at 500 uApp)
+stopped with "time does not increase". Near a breakpoint ngspice took steps of a few fs,
+which wrdata prints with eight digits as the same time. The model's eye decks now put
+their output on the 50 ps step grid (`.options interp`) and print twelve digits, and
+the eye reader stays strict about times that do not increase.
