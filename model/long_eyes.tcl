@@ -30,16 +30,6 @@ proc long::fail {message} {
     return -code error $message
 }
 
-proc long::contents {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Input-referred opening of the linear eye, as a fraction of the ISI-free
 # swing ipp * gain, and the swing that puts q noise sigmas on each side of
 # the decision level
@@ -79,7 +69,7 @@ proc long::worst {values} {
 
 # Supply of the corner that the fit ran at, from its model deck
 proc long::fit_vdd {folder} {
-    set text [contents [file join $folder model.sp]]
+    set text [terminals::contents [file join $folder model.sp]]
     if {![regexp -line {^\.param vdd=(\S+)$} $text -> vdd] || ![fit::is_number $vdd]} {
         fail "[file join $folder model.sp]: no supply line"
     }
@@ -192,9 +182,9 @@ proc long::fits {build} {
             if {[dict get $codes $corner] ni {0 1}} {
                 fail "signoff sim exited with [dict get $codes $corner]"
             }
-            set model [fit::figures [contents [file join $folder command.log]] \
+            set model [fit::figures [terminals::contents [file join $folder command.log]] \
                 {model_bw_mhz chain_bw_mhz bw_error_pct}]
-            set noise [fit::figures [contents [file join $out noise $corner run.log]] in_rms_na]
+            set noise [fit::figures [terminals::contents [file join $out noise $corner run.log]] in_rms_na]
             if {![file isfile [file join $folder oshtia_fit.inc]]} {
                 fail "the fit wrote no oshtia_fit.inc"
             }
@@ -245,7 +235,7 @@ proc long::eyes {build fits runs} {
             if {[dict get $codes $name] != 0} {
                 fail "ngspice exited with [dict get $codes $name]"
             }
-            set log [fit::check_log eye [contents [file join $folder eye.log]]]
+            set log [fit::check_log eye [terminals::contents [file join $folder eye.log]]]
             set gain [dict get [fit::figures $log zmid_ohm] zmid_ohm]
             set wave [eye::read_wave [file join $folder eye.dat] {time outp outn}]
             set figures [eye::measure $wave $prbs::ui $prbs::start $bits $order $first]

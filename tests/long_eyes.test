@@ -74,7 +74,7 @@ test long-3.2 {supply that is not a number} -body {
 
 test long-3.3 {no model deck} -body {
     long::fit_vdd [file join $cases no_such_run]
-} -returnCodes error -match glob -result {*no_such_run/model.sp: no such file}
+} -returnCodes error -match glob -result {cannot read *no_such_run/model.sp}
 
 # eye deck
 
@@ -102,8 +102,8 @@ test long-5.1 {exit codes of every job, each in its own folder} -setup {
     }
     set codes [long::pool $jobs 2]
     list [lsort -stride 2 $codes] \
-        [string trim [long::contents [file join $base second.log]]] \
-        [file tail [string trim [long::contents [file join $base third.log]]]]
+        [string trim [terminals::contents [file join $base second.log]]] \
+        [file tail [string trim [terminals::contents [file join $base third.log]]]]
 } -cleanup {
     file delete -force $base
 } -match glob -result {{first 3 second 0 third 1} */pool/second third}

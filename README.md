@@ -30,7 +30,7 @@ simulates a lone resistor.
 | Row | Limit | tt | Worst, at | Netlist | Status |
 |---|---|---|---|---|---|
 | Transimpedance of TIA and converter at 50 MHz | at least 60 dBOhm | 68.9 | 66.7, ff_hot | core extracted | met |
-| -3 dB bandwidth with 1 pF | at least 350 MHz (stretch 450) | 477 | 374, ss_hot | core extracted | met, stretch missed at ss_hot |
+| -3 dB bandwidth with 1 pF | at least 350 MHz (stretch 450) | 477 | 374, ss_hot | core extracted | met, stretch missed at ss_cold, ss_hot and ff_hot |
 | Low-frequency corner of the chain | 300 to 1000 kHz | 497 | 373, ss_hot; 660 at most | core extracted | met |
 | Input noise, 1 kHz to 350 MHz | at most 400 nA (stretch 300) | 309 | 360, ff_hot | core extracted | met, stretch missed |
 | MB width against the sweep's minimum | at most 1.10 | 1.0001 | 1.0008, ff_cold | core extracted | met |
@@ -79,6 +79,7 @@ figure and reason. `make check` prints that list through the sign-off run.
 | `make crossings` | runs the short benches once at nine crossings of the specification's ranges, outside CI, and writes `doc/crossings.md` |
 | `make layout` | draws `rgc_input` and `fb_amp` into `build/layout/` with Magic; `make check` runs it before the sign-off |
 | `make model` | compiles `model/oshtia_rx.va` with OpenVAF into `build/model/oshtia_rx.osdi`; `make all` and `make check` run it |
+| `make long-eyes` | fits the model at the five corners, runs its long PRBS7 and PRBS15 eyes and the BER 1e-12 sensitivity, outside CI, and writes `doc/long_eyes.md` |
 | `make layout-png` | rewrites `doc/rgc_core_layout.png` from the drawn core through KLayout (`$PYTHON_EXE`), outside CI |
 | `make plots` | runs `ac` at tt and ss_hot, `noise`, `eye` and `mb_sweep` at tt into `build/plots/`, and rewrites the datasheet plots `doc/plot_*.png` from them with `tools/plots.py` (`$PYTHON_EXE`, matplotlib installed from PyPI into `build/python/` on the first run), outside CI. `build/plots/made.txt` names the commit and date of the plots. |
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
@@ -388,6 +389,23 @@ reads 341 MHz there against 374 MHz at the converter, because the last stage's 1
 output resistance and the 200 fF load add a pole near 500 MHz. One `model` run takes about
 22 s here.
 
+### Long eyes and sensitivity
+
+`make long-eyes` (`model/long_eyes.tcl`, outside CI) runs `signoff sim` of `model` and
+`noise` at each of the five corners, so the model is fitted and the input noise taken
+with the RGC core extracted. The fitted model is then driven by a PWL source in the
+netlist that `tools/prbs.tcl` writes (PRBS7 or PRBS15, 500 Mb/s, 100 ps edges) through
+the board's photodiode, and `tools/eye.tcl` measures every bit after a lead.
+
+The sensitivity takes the eye opening from a PRBS15 eye at 0.1 uApp, where every stage is
+linear, as a fraction of the swing without ISI (input swing times the transimpedance at
+50 MHz of the same run). At a bit error ratio of 1e-12 the opening must be 2 Q = 14.06
+times the input noise, so the sensitivity is 2 Q `in_rms_na` over that fraction. The noise
+is the `.noise` estimate of the transistors, and the model's transients are noiseless.
+The long eyes (PRBS7 over 64 periods, PRBS15 over one whole period, at 10 and 500 uApp)
+run at tt and at the corner of the worst sensitivity. `doc/long_eyes.md` holds the last
+run with its commit, failures included.
+
 ## Faults
 
 Three planted faults are `[[fault]]` entries. Each is a patch in `tests/faults/` whose first
@@ -412,8 +430,8 @@ model's own row fails with it. In that run the model also missed its agreement r
 | `cells/` | one block a file, and the parent |
 | `benches/` | ngspice decks, board includes, the generated PRBS7 stimulus |
 | `layout/` | `rgc_core.tcl`, the Magic script that draws `rgc_input` and `fb_amp` |
-| `model/` | the Verilog-A model and its fit |
-| `tools/` | Tcl: the PRBS7 writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report; Python: the layout picture and the datasheet plots |
+| `model/` | the Verilog-A model, its fit and its long eyes |
+| `tools/` | Tcl: the PRBS writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report; Python: the layout picture and the datasheet plots |
 | `tests/` | tcltest suites (`tests/all.tcl`), their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the chain and of the drawn core, the locked limits, the pending list |
-| `doc/` | design review, design notes, the crossings report that `make crossings` writes, the layout picture that `make layout-png` writes, the plots that `make plots` writes |
+| `doc/` | datasheet, design review, design notes, the crossings report that `make crossings` writes, the long eyes that `make long-eyes` writes, the layout picture that `make layout-png` writes, the plots that `make plots` writes |
