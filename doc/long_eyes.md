@@ -1,6 +1,6 @@
 # Long eyes and sensitivity of the model
 
-Written by `make long-eyes` (model/long_eyes.tcl) at commit a2757ff with uncommitted changes on 2026-12-21, in 14 minutes. Do not edit.
+Written by `make long-eyes` (model/long_eyes.tcl) at commit 77c3b00 on 2026-12-21, in 15 minutes. Do not edit.
 
 At each locked corner the model bench fits the Verilog-A model from the block benches, with the RGC core extracted from its layout, and the noise bench gives the input-referred noise of the transistors (1 kHz to 350 MHz, RGC core extracted). The model then runs long PRBS eyes through the photodiode of the board (1 pF, 100 ps edges, 500 Mb/s) into 200 fF per output. The noise is a `.noise` estimate of the transistors, and every transient here is noiseless.
 
