@@ -20,7 +20,7 @@ cancels the offset of the differential path. It runs from 1.71 to 1.89 V and fro
 ## Results
 
 Figures of the full sign-off run that `make check` makes, run by `.ci/run` from a fresh
-clone of commit 1d62608 with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
+clone of commit 90e6890 with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
 for `signoff/oshtia.toml` and for `signoff/rgc_core.toml`. Every chain figure comes from the transistor chain with the RGC
 core (`rgc_input`, `fb_amp`) extracted from its layout and the other blocks as
 schematics with junction areas and estimated wire loads. signoff labels such a row "met
@@ -32,8 +32,8 @@ simulates a lone resistor.
 | Transimpedance of TIA and converter at 50 MHz | at least 60 dBOhm | 68.9 | 66.7, ff_hot | core extracted | met |
 | -3 dB bandwidth with 1 pF | at least 350 MHz (stretch 450) | 477 | 374, ss_hot | core extracted | met, stretch missed at ss_cold, ss_hot and ff_hot |
 | Low-frequency corner of the chain | 300 to 1000 kHz | 497 | 373, ss_hot; 660 at most | core extracted | met |
-| Input noise, 1 kHz to 350 MHz | at most 400 nA (stretch 300) | 309 | 360, ff_hot | core extracted | met, stretch missed |
-| MB width against the sweep's minimum | at most 1.10 | 1.0001 | 1.0008, ff_cold | core extracted | met |
+| Input noise, 1 kHz to 350 MHz | at most 400 nA (stretch 300) | 326 | 376, ff_hot | core extracted | met, stretch missed at every corner but ss_cold |
+| MB width against the sweep's minimum | at most 1.10 | 1.0000 | 1.0009, ff_cold | core extracted | met |
 | Output swing at 10 uApp, single-ended | at least 250 mVpp | 961 | 556, ff_hot | core extracted | met |
 | Data-dependent jitter at 10 and 500 uApp | at most 0.2 UI | 0.022, 0.072 | 0.083, ss_hot at 500 uApp | core extracted | met |
 | Bits wrong at the eye centre, 10 and 500 uApp | 0 | 0 | 0, every corner | core extracted | met |
@@ -45,10 +45,11 @@ simulates a lone resistor.
 | Settling after a supply ramp | at most 50 us | 26.7 | 33.6, ff_hot | core extracted | met |
 | Model bandwidth against the transistors | at most 10 % | 0.65 | 2.5, ss_hot | model against core extracted | met |
 | Model bandwidth, `in` to the outputs (project row) | at least 300 MHz | 408 | 332, ss_hot | model | met |
+| Sensitivity at a bit error ratio of 1e-12, from `make long-eyes` at 77c3b00 (estimate, no row) | | 6.22 uApp | 7.25 uApp, ff_hot | model ISI, `.noise` of core extracted | |
 | Planted faults, each turning its item failing | 3 | | | | all caught |
 | Least VDS - VDSAT, 0 to 500 uA (project row) | at least 50 mV | 221 | 67, ss_cold | core extracted | met |
 | The same at 1.71 and 1.89 V (project row) | at least 50 mV | 166, 210 | 67, ss_hot at 1.89 V | core extracted | met |
-| Input noise at 1.71 and 1.89 V (project row) | at most 400 nA | 307, 310 | 362, ff_hot at 1.71 V | core extracted | met |
+| Input noise at 1.71 and 1.89 V (project row) | at most 400 nA | 322, 327 | 378, ff_hot at 1.71 V | core extracted | met |
 | TIA loop phase margin at 1.71 and 1.89 V (project row) | at least 45 deg | 56.4, 58.0 | 47.8, ss_cold at 1.89 V | core extracted | met |
 | Offset loop gain at 1 Hz (project row) | at least 5 | 580 | 196, ff_hot | core extracted | met |
 | res_high_po noise against 4kT/R (project row) | 0.95 to 1.05 | 1.000 | 1.000 | lone resistor | met |
@@ -65,10 +66,15 @@ The two block rows of `signoff/rgc_core.toml` run at tt, ss_hot and ff_cold.
 
 The crossings of process and passives that CI does not run (sf and fs, slow with low R
 and C, fast with high R and C) are in `doc/crossings.md`, written by `make crossings` at
-commit bf815bc, which has the same circuits and layout. Every row is met there with the
-RGC core extracted, with at worst 364 nA of noise, 373 MHz of bandwidth, 57 mV of headroom
-and 47.8 degrees of TIA margin; only the two stretch rows are missed. Rows not met, and parts not built yet, are listed in `signoff/pending` with their best
+commit a2757ff, which has the circuits, benches and layout of the run above. Every row is
+met there with the RGC core extracted, with at worst 383 nA of noise, 373 MHz of
+bandwidth, 57 mV of headroom and 47.8 degrees of TIA margin; only the two stretch rows are
+missed. Rows not met, and parts not built yet, are listed in `signoff/pending` with their best
 figure and reason. `make check` prints that list through the sign-off run.
+
+`doc/datasheet.md` gives the design, the pins, the operating conditions, every row with its
+least, typical and greatest figure over the corners, the model's sensitivity and long eyes,
+and the plots.
 
 ## Use
 
@@ -86,10 +92,11 @@ figure and reason. `make check` prints that list through the sign-off run.
 
 With the RGC core extracted, the chain netlist holds about 770 device instances, one for
 each drawn finger, and one `eye` transient takes several minutes (8 at tt while the
-machine was shared). The run named under Results took 21 min 24 s of wall time from a
+machine was shared). The run named under Results took 25 min 34 s of wall time from a
 fresh clone on this machine's eight cores, while `make crossings` ran beside it on two.
-`make crossings` took 90 minutes on two cores, 7 to 13 minutes a crossing, with CI runs
-beside it.
+`make crossings` took 102 minutes on two cores, 9 to 14 minutes a crossing, with CI and the
+long eyes beside it.
+`make long-eyes` takes about 15 minutes on two cores and `make plots` about 15.
 
 The project needs these tools on the machine: `signoff`, the sign-off command, whose
 last line is the verdict (only `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that

@@ -1,0 +1,219 @@
+# Oshtia receiver front end
+
+Oshtia is one channel of a 500 Mb/s optical receiver front end for plastic-fibre links in
+cars and factories. It takes the current of a photodiode of 1 pF, from 10 uApp to
+500 uApp, and gives a limited differential signal of about 1 Vpp per side into 200 fF.
+It is built in SKY130 with 1.8 V devices only and runs from 1.71 to 1.89 V and from
+-40 to 125 C.
+
+```
+ photodiode                                                                  200 fF each
+ 1 pF, into in  +-----------+  x  +--------+ tia_out +-----+ c0 +----+ c1 +----+ c2 +----+
+ -------------->| rgc_input |---->| fb_amp |----+--->| s2d |===>| la |===>| la |===>| la |==+==> outp, outn
+                +-----------+     +--------+    |    +-----+    +----+    +----+    +----+  |
+                                                | RC ref ^ corr                             |
+                                                |        +------- offset_loop <-------------+
+ iref (50 uA) ---> bias ---> nbias, pbias to every block
+```
+
+The transimpedance amplifier (TIA) is a regulated-cascode (RGC) input stage, `rgc_input`,
+followed by a shunt-feedback amplifier, `fb_amp`, with a 600 Ohm feedback resistor. The
+converter `s2d` is a differential pair whose second input sees the TIA output through a
+0.5 MHz RC low-pass, so the pair passes the data and rejects the mean photocurrent. Three
+resistively loaded limiting stages `la_stage` follow, and `offset_loop`, an RC integrator
+of the output, feeds a correction current back into the converter loads. The converter
+RC sets the low-frequency corner of the chain near 0.5 MHz. `bias` mirrors the 50 uA
+reference into every block.
+
+## RGC input stage
+
+Against an input resistance R, the photodiode's 1 pF sets a pole at 1/(2 pi R 1 pF),
+which is 1.6 GHz for 100 Ohm, so the input must stay near or below 100 Ohm over the band.
+A plain common-gate stage gives 1/gm1, about 100 Ohm here at low frequency and more
+above. In the RGC stage the booster MB senses the input and drives
+the gate of M1, which divides that by 1 + gmB RB:
+
+| Device | Role | Size |
+|---|---|---|
+| M1 | common gate, in its own p-well with the body at `in` | 130 / 0.25 um |
+| MB | booster, common source from the input | 20 / 0.15 um |
+| RB | booster load | 7.5 kOhm |
+| CB | booster pole on the gate of M1 | 4 pF MIM |
+| MS | M1 bias sink, at least 630 uA, degenerated | 210 / 1 um, 350 Ohm |
+| MP | load of X, 20 to 110 uA above MS | 340 / 0.5 um pfet |
+
+The input sits at VGS of MB, 0.58 V to 0.72 V over the corners. MS carries the whole
+overload photocurrent and leaves M1 at least 125 uA at 500 uA of light, so M1 never cuts
+off. X, the drain of M1, drives the feedback amplifier, whose follower M2 and gain stage
+M3 run near threshold to keep X below the supply at ss and -40 C.
+
+## Why the booster is slow
+
+The booster closes its loop near 40 MHz at tt, because CB (4 pF) on the gate of M1 makes
+its dominant pole with RB. The input resistance is 14 Ohm at 1 MHz and rises as the
+booster gain falls, which is an inductive rise, up to about 40 MHz. There the photodiode's
+1 pF is still 4 kOhm, so nothing resonates. Above it the input flattens towards 1/gm1 and
+stays resistive, 78 Ohm at 50 MHz and 119 Ohm at 350 MHz at tt (152 Ohm at ss_hot). The
+input pole against the photodiode therefore lies above 1 GHz, and the feedback amplifier,
+not the input, sets the bandwidth. A fast booster would move the inductive rise up to the
+band edge, where it meets the photodiode capacitance and peaks.
+
+A faster booster would cost more than it gives. Its drain noise reaches the gate of M1
+through CB and is scaled by Ctot/CB. With CB smaller, MB's noise is multiplied by
+w Ctot over more of the band, where Ctot is the capacitance on the input. The RGC loop
+also loses its margin, because the booster pole moves next to the input pole. A copy of
+an earlier chain (schematic, RF 506 Ohm) with smaller CB, run at the five corners and not
+kept, gave the figures below. Its noise was integrated from 1 kHz to 316 MHz, where the
+noise bench then stopped, so it reads about 5 % below the present bench.
+
+| CB | Input noise at tt (nA) | Worst input noise (nA) | RGC loop margin, worst (deg) | Peaking, worst (dB) |
+|---|---|---|---|---|
+| 4 pF, as built | 329 | 393, ff_hot | 92.7 | 0.35 |
+| 1 pF | 338 | 404, ff_hot | 79.2 | 0.80 |
+| 0.25 pF | 347 | 408, ff_hot | 45.5 | 2.98 |
+| none | 346 | 408, ss_hot | 22.3 | 8.99 |
+
+With CB in place, MB's share of the input noise is about 23 nA out of 326 nA at tt, and
+its width was chosen from a `.noise` sweep from 1.8 to 1280 um (`mb_sweep`). The noise
+at the chosen width is within 0.1 % of the sweep's least at every corner.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `in` | input | photodiode anode; the photocurrent flows into this pin, which sits at 0.58 to 0.72 V |
+| `outp`, `outn` | output | limited differential data, common mode 1.15 to 1.48 V over the corners, for 200 fF per side |
+| `iref` | input | reference current, 50 uA into the pin |
+| `vdd` | supply | 1.71 to 1.89 V |
+| `vss` | ground | substrate and the p+ ring of the drawn core |
+
+The photodiode cathode goes to a clean supply of its own. The data sense is positive: more
+light drives `outp` above `outn`.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.71 | 1.8 | 1.89 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Reference current into `iref` | | 50 | | uA |
+| Photodiode capacitance | | 1 | | pF |
+| Photocurrent, peak to peak (mean half of it) | 10 | | 500 | uApp |
+| Data rate, NRZ | | 500 | | Mb/s |
+| Load on each output | | 200 | | fF |
+
+The process corners are tt at 1.8 V and 27 C, ss with high resistors and capacitors at
+1.71 V, and ff with low resistors and capacitors at 1.89 V, each at -40 and 125 C. The
+supply rows run every corner again at 1.71 and 1.89 V.
+
+## Results
+
+The figures come from the sign-off run of `.ci/run` at commit 90e6890 on 2026-12-21, from a
+fresh clone with an empty HOME (verdict SIGNOFF PASS for `signoff/oshtia.toml` and
+`signoff/rgc_core.toml`), marked CI in the table, unless the table names another run. Min and max are taken over
+the five corners (and, for the supply rows, over both supply ends at each), and typ is tt.
+"Extracted" means the transistor chain with `rgc_input` and `fb_amp` extracted from their
+layout (capacitance) and the other blocks as schematics with junction areas and estimated
+wire loads. "Model" means the Verilog-A model fitted at that corner from the same netlists.
+"Long eyes" is the run of `make long-eyes` described below.
+
+| Row | Limit | Min | Typ | Max | Unit | Netlist | Run |
+|---|---|---|---|---|---|---|---|
+| Transimpedance of TIA and converter at 50 MHz | at least 60 | 66.7 (ff_hot) | 68.9 | 71.1 | dBOhm | extracted | CI |
+| -3 dB bandwidth with 1 pF | at least 350 (stretch 450) | 374 (ss_hot) | 477 | 588 | MHz | extracted | CI |
+| Low-frequency corner of the chain | 300 to 1000 | 373 (ss_hot) | 497 | 660 | kHz | extracted | CI |
+| Input-referred noise, 1 kHz to 350 MHz | at most 400 (stretch 300) | 279 | 326 | 378 (ff_hot, 1.71 V) | nA rms | extracted | CI |
+| Input noise at the chosen MB width over the sweep's least | at most 1.10 | 1.0000 | 1.0000 | 1.0009 (ff_cold) | | extracted | CI |
+| Output swing at 10 uApp, single-ended, 200 fF | at least 250 | 556 (ff_hot) | 961 | 1136 | mVpp | extracted | CI |
+| Data-dependent jitter, PRBS7 at 10 uApp | at most 0.2 | 0.020 | 0.022 | 0.035 (ss_hot) | UI | extracted | CI |
+| Data-dependent jitter, PRBS7 at 500 uApp | at most 0.2 | 0.054 | 0.072 | 0.083 (ss_hot) | UI | extracted | CI |
+| Bits wrong at the eye centre, 10 and 500 uApp | 0 | 0 | 0 | 0 | bits | extracted | CI |
+| Supply power at 1.8 V and 27 C, 10 and 500 uApp | at most 28 | | 12.3, 12.8 | | mW | extracted | CI |
+| Residual output offset, 3 sigma of 30 fixed-seed samples, tt | -20 to 20 | -11.9 | | 9.7 | mV | extracted | CI |
+| TIA loop phase margin | at least 45 | 47.8 (ss_cold, 1.89 V) | 57.1 | 63.5 | deg | extracted | CI |
+| RGC booster loop phase margin | at least 45 | 92.5 (ff_cold) | 97.0 | 100.9 | deg | extracted | CI |
+| Offset loop phase margin | at least 45 | 88.3 (ss_hot) | 89.4 | 90.6 | deg | extracted | CI |
+| Settling after a supply ramp from zero | at most 50 | 22.4 | 26.7 | 33.6 (ff_hot) | us | extracted | CI |
+| Least VDS - VDSAT in the signal path, 0 to 500 uA | at least 50 | 67.3 (ss_hot, 1.89 V) | 221 | 309 | mV | extracted | CI |
+| Offset loop gain at 1 Hz | at least 5 | 196 (ff_hot) | 580 | 1401 | | extracted | CI |
+| Model bandwidth against the transistors | at most 10 | 0.65 | 0.65 | 2.50 (ss_hot) | % | model against extracted | CI |
+| Model bandwidth, `in` to the outputs | at least 300 | 332 (ss_hot) | 408 | 491 | MHz | model | CI |
+| RGC input resistance at 1 MHz, block alone | at most 30 | 9.6 | 15.3 | 23.7 (ss_hot) | Ohm | extracted | CI, `rgc_core` (tt, ss_hot, ff_cold) |
+| Feedback amplifier open-loop gain at 1 MHz, block alone | at least 26 | 29.4 (ss_hot) | 30.0 | 30.0 | dB | extracted | CI, `rgc_core` (tt, ss_hot, ff_cold) |
+| DRC (KLayout and Magic), LVS of `rgc_input` and `fb_amp` | clean, match | | | | | layout | CI, `rgc_core` |
+| Sensitivity at a bit error ratio of 1e-12 (estimate) | | 5.37 (ss_cold) | 6.22 | 7.25 (ff_hot) | uApp | model ISI, `.noise` of extracted | long eyes |
+
+Every row is met. The stretch rows, which gate nothing, are missed: the bandwidth at
+ss_cold (429 MHz), ff_hot (410 MHz) and ss_hot (374 MHz), and the noise at tt (326 nA),
+ss_hot (360 nA), ff_cold (305 nA) and ff_hot (376 nA).
+The crossings of process and passives that CI leaves out (sf and fs, ss with low R and C,
+ff with high R and C) are in [crossings.md](crossings.md), from `make crossings` at
+a2757ff, which has the same circuits. Every row is met there, with at worst 383 nA of
+noise, 373 MHz of bandwidth, 57 mV of headroom and 47.8 degrees of TIA margin.
+
+## Sensitivity and long eyes
+
+The Verilog-A model, fitted at each corner from the block benches with the RGC core
+extracted, runs the records that are too long for the transistor chain (`make long-eyes`,
+written to [long_eyes.md](long_eyes.md) at commit 77c3b00). The sensitivity for a bit
+error ratio of 1e-12 is the input swing at which the eye opening, referred to the input, is 2 Q = 14.06
+times the input noise. The opening is that of a PRBS15 eye in the linear range of the
+model, as a fraction of the swing without ISI, and the noise is the `.noise` figure of the
+transistors at the same corner. It is an estimate, because the model's transients are
+noiseless.
+
+| Corner | Input noise (nA rms) | Linear eye opening | Sensitivity (uApp) |
+|---|---|---|---|
+| tt | 325.7 | 0.736 | 6.22 |
+| ss_cold | 278.9 | 0.730 | 5.37 |
+| ss_hot | 360.2 | 0.710 | 7.13 |
+| ff_cold | 304.5 | 0.697 | 6.14 |
+| ff_hot | 376.4 | 0.730 | 7.25 |
+
+The long eyes of the model ran at tt and at ff_hot, the corner of the worst sensitivity,
+with no wrong bit in any of them:
+
+| Pattern | Input (uApp) | Bits | Jitter at tt (UI) | Jitter at ff_hot (UI) | Swing at ff_hot, single-ended (mVpp) |
+|---|---|---|---|---|---|
+| PRBS7 | 10 | 8128 | 0.027 | 0.031 | 533.9 |
+| PRBS7 | 500 | 8128 | 0.021 | 0.026 | 890.3 |
+| PRBS15 | 10 | 32767 | 0.139 | 0.169 | 598.6 |
+| PRBS15 | 500 | 32767 | 0.122 | 0.145 | 890.4 |
+
+PRBS15 shows five to six times the jitter of PRBS7. Its runs of up to 15 equal bits let
+the converter's 0.5 MHz low-pass follow the data for 30 ns, and the shifted threshold
+moves the zero crossings after each run. The jitter row of the specification is held on
+PRBS7, where the runs are at most 7 bits. Note that the model's TIA is linear, so at
+500 uApp it leaves out the large-signal edges of the transistor TIA and shows less jitter
+than the transistor chain (0.021 UI against 0.072 UI for PRBS7 at tt).
+
+## Curves
+
+The plots are made by `make plots` (`tools/plots.py`) from fresh runs of the benches. The
+ones below were written at commit 77c3b00. Every curve is the transistor chain with the
+RGC core extracted, at tt unless the legend names ss_hot.
+
+![Transimpedance of TIA and converter against frequency at tt and ss_hot](plot_transimpedance.png)
+
+The transimpedance is taken between the photodiode current and the converter outputs, with
+the 1 pF photodiode and the limiting stages as load. ss_hot has the least bandwidth of the
+locked corners.
+
+![Input-referred noise density at tt](plot_noise.png)
+
+The density is the converter output noise referred by the transimpedance at 50 MHz, as
+the noise row is. Below the 0.5 MHz corner of the converter it therefore shows the noise
+that the converter passes, not the noise at the input.
+
+![Input impedance against frequency at tt and ss_hot](plot_input_impedance.png)
+
+![Eye of outp - outn at tt, 10 and 500 uApp](plot_eye.png)
+
+The eye is the second PRBS7 period of the `eye` bench, folded over 2 UI.
+
+![Input noise against MB width at tt](plot_mb_sweep.png)
+
+![RGC core layout, rgc_input left and fb_amp right](rgc_core_layout.png)
+
+The drawn core (`make layout-png`) is 119.8 x 269.7 um for `rgc_input` and 55.4 x 269.9 um
+for `fb_amp`, each in deep n-well inside an n+ ring to `vdd` and a p+ ring to `vss`.
