@@ -247,16 +247,24 @@ CORNER_STYLE = {"tt": ("tab:blue", "-"), "ss_hot": ("tab:red", "--")}
 CORNER_NAME = {"tt": "tt (1.8 V, 27 C)", "ss_hot": "ss_hot (1.71 V, 125 C)"}
 
 
-def plot_transimpedance(ac_runs):
-    fig, axis = figure()
-    axis.axvline(BAND_EDGE, color="0.4", linewidth=1, linestyle=":", label="350 MHz, least bandwidth")
+def corner_curves(axis, ac_runs, edge, draw):
+    """The band edge, then one curve of each corner, drawn by draw(curve, run, color, style)."""
+    axis.axvline(BAND_EDGE, color="0.4", linewidth=1, linestyle=":", label=edge)
     for run in ac_runs:
         color, style = CORNER_STYLE[run["corner"]]
-        curve = run["curve"]
+        draw(run["curve"], run, color, style)
+
+
+def plot_transimpedance(ac_runs):
+    fig, axis = figure()
+
+    def draw(curve, run, color, style):
         axis.semilogx(curve["frequency"], curve["zdb"], color=color, linestyle=style,
                       label=f"{CORNER_NAME[run['corner']]}, {run['z50']:.1f} dBOhm at 50 MHz")
         axis.plot(run["bw"], run["z50"] - 3, "o", color=color, markersize=5,
                   label=f"-3 dB at {run['bw'] / 1e6:.0f} MHz")
+
+    corner_curves(axis, ac_runs, "350 MHz, least bandwidth", draw)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("transimpedance to the converter output (dBOhm)")
     axis.set_title(f"TIA and converter, {ac_runs[0]['label']}", fontsize=10)
@@ -325,12 +333,12 @@ def plot_sweep(sweep):
 
 def plot_input_impedance(ac_runs):
     fig, axis = figure()
-    axis.axvline(BAND_EDGE, color="0.4", linewidth=1, linestyle=":", label="350 MHz")
-    for run in ac_runs:
-        color, style = CORNER_STYLE[run["corner"]]
-        curve = run["curve"]
+
+    def draw(curve, run, color, style):
         axis.loglog(curve["frequency"], curve["rin"], color=color, linestyle=style,
                     label=f"{CORNER_NAME[run['corner']]}, {run['rin_1m']:.1f} Ohm at 1 MHz")
+
+    corner_curves(axis, ac_runs, "350 MHz", draw)
     plain_log_axis(axis.yaxis, (10, 20, 50, 100, 200, 500))
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|input impedance| (Ohm), photodiode excluded")

@@ -108,14 +108,14 @@ supply rows run every corner again at 1.71 and 1.89 V.
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` at commit 90e6890 on 2026-12-21, from a
-fresh clone with an empty HOME (verdict SIGNOFF PASS for `signoff/oshtia.toml` and
-`signoff/rgc_core.toml`), marked CI in the table, unless the table names another run. Min and max are taken over
-the five corners (and, for the supply rows, over both supply ends at each), and typ is tt.
-"Extracted" means the transistor chain with `rgc_input` and `fb_amp` extracted from their
-layout (capacitance) and the other blocks as schematics with junction areas and estimated
-wire loads. "Model" means the Verilog-A model fitted at that corner from the same netlists.
-"Long eyes" is the run of `make long-eyes` described below.
+The figures come from the sign-off run of `.ci/run` at commit 90e6890 on 2026-12-21, from
+a fresh clone with an empty HOME (verdict SIGNOFF PASS for `signoff/oshtia.toml` and
+`signoff/rgc_core.toml`), marked CI in the table, unless the table names another run. Min
+and max are taken over the five corners (and, for the supply rows, over both supply ends
+at each), and typ is tt. "Extracted" means the transistor chain with `rgc_input` and
+`fb_amp` extracted from their layout (capacitance) and the other blocks as schematics with
+junction areas and estimated wire loads. "Model" means the Verilog-A model fitted at that
+corner from the same netlists. "Long eyes" is the run of `make long-eyes` described below.
 
 | Row | Limit | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
@@ -156,11 +156,11 @@ noise, 373 MHz of bandwidth, 57 mV of headroom and 47.8 degrees of TIA margin.
 The Verilog-A model, fitted at each corner from the block benches with the RGC core
 extracted, runs the records that are too long for the transistor chain (`make long-eyes`,
 written to [long_eyes.md](long_eyes.md) at commit 77c3b00). The sensitivity for a bit
-error ratio of 1e-12 is the input swing at which the eye opening, referred to the input, is 2 Q = 14.06
-times the input noise. The opening is that of a PRBS15 eye in the linear range of the
-model, as a fraction of the swing without ISI, and the noise is the `.noise` figure of the
-transistors at the same corner. It is an estimate, because the model's transients are
-noiseless.
+error ratio of 1e-12 is the input swing at which the eye opening, referred to the input,
+is 2 Q = 14.06 times the input noise. The opening is that of a PRBS15 eye in the linear
+range of the model, as a fraction of the swing without ISI, and the noise is the `.noise`
+figure of the transistors at the same corner. It is an estimate, because the model's
+transients are noiseless.
 
 | Corner | Input noise (nA rms) | Linear eye opening | Sensitivity (uApp) |
 |---|---|---|---|
