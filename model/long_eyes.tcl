@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools eye.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools crossings.tcl]
 
 namespace eval long {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -251,19 +252,10 @@ proc long::eyes {build fits runs} {
     return [list $results $failures]
 }
 
-proc long::commit {doc} {
-    variable root
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain -- . ":!$doc"] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    return $commit
-}
-
 proc long::table {header rows} {
-    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    set lines [list [crossings::table_line $header] "|[string repeat ---| [llength $header]]"]
     foreach row $rows {
-        lappend lines "| [join $row { | }] |"
+        lappend lines [crossings::table_line $row]
     }
     return [join $lines \n]
 }
@@ -318,7 +310,7 @@ proc long::report {info fits sensitivities worst eyes failures} {
 
     lappend lines "## Long eyes" "" \
         "PRBS7 runs over [expr {([lindex [dict get $patterns prbs7] 1] - [lindex\
-        [dict get $patterns prbs7] 2]) / 127}] periods after a lead of two, and PRBS15\
+        [dict get $patterns prbs7] 2]) / [prbs::period 7]}] periods after a lead of two, and PRBS15\
         over one whole period after a lead of [lindex [dict get $patterns prbs15] 2] bits.\
         Every bit after the lead is measured at the eye centre. Swing is the smaller\
         peak-to-peak swing of outp and outn, single-ended." ""
@@ -355,7 +347,7 @@ proc long::run {build doc} {
     variable levels
     cd $root
     set began [clock seconds]
-    set info [dict create date [clock format $began -format %Y-%m-%d] commit [commit $doc]]
+    set info [dict create date [clock format $began -format %Y-%m-%d] commit [crossings::commit $doc]]
     file mkdir $build
     set build [file normalize $build]
 

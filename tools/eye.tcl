@@ -286,8 +286,8 @@ proc eye::main {arguments} {
     if {![is_number $start]} {
         fail "-start must be a time in seconds, not '$start'"
     }
-    if {![string is integer -strict $bits] || $bits < 2 * $prbs::period} {
-        fail "-bits must be an integer of at least [expr {2 * $prbs::period}], not '$bits'"
+    if {![string is integer -strict $bits] || $bits < 2 * [prbs::period 7]} {
+        fail "-bits must be an integer of at least [expr {2 * [prbs::period 7]}], not '$bits'"
     }
 
     set result [measure [read_wave [lindex $files 0]] $ui $start $bits]

@@ -4,7 +4,6 @@ namespace eval prbs {
     variable ui 2e-9
     variable start 4e-9
     variable bits 254
-    variable period 127
     variable edge 100e-12
 
     # second feedback tap of each order, x^7 + x^6 + 1 and x^15 + x^14 + 1
