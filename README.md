@@ -20,7 +20,7 @@ cancels the offset of the differential path. It runs from 1.71 to 1.89 V and fro
 ## Results
 
 Figures of the full sign-off run that `make check` makes, run by `.ci/run` from a fresh
-clone of commit 90e6890 with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
+clone of commit 62c073f with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
 for `signoff/oshtia.toml` and for `signoff/rgc_core.toml`. Every chain figure comes from the transistor chain with the RGC
 core (`rgc_input`, `fb_amp`) extracted from its layout and the other blocks as
 schematics with junction areas and estimated wire loads. signoff labels such a row "met
@@ -92,8 +92,9 @@ and the plots.
 
 With the RGC core extracted, the chain netlist holds about 770 device instances, one for
 each drawn finger, and one `eye` transient takes several minutes (8 at tt while the
-machine was shared). The run named under Results took 25 min 34 s of wall time from a
-fresh clone on this machine's eight cores, while `make crossings` ran beside it on two.
+machine was shared). The run named under Results took 18 min 55 s of wall time from a
+fresh clone on this machine's eight cores, with nothing beside it. An earlier run at
+90e6890 gave the same figures in 25 min 34 s with `make crossings` beside it.
 `make crossings` took 102 minutes on two cores, 9 to 14 minutes a crossing, with CI and the
 long eyes beside it.
 `make long-eyes` takes about 15 minutes on two cores and `make plots` about 15.
