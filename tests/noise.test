@@ -5,6 +5,30 @@ source [file join $here .. tools noise.tcl]
 
 set run [file join $here cases noise_run]
 
+# A run folder of the known run, with every signature device in its cells
+proc folder {name {cells ""}} {
+    global run here
+    set dir [makeDirectory $name]
+    foreach file {run.sp noise_sources.raw} {
+        file copy -force [file join $run $file] $dir
+    }
+    if {$cells eq ""} {
+        set cells [terminals::contents [file join $here cases noise_cells.spice]]
+    }
+    makeFile $cells cells.spice $dir
+    return $dir
+}
+
+set stage {
+.subckt la_stage inp inn outp outn nbias vdd vss
+x0 outn inp tail vss sky130_fd_pr__nfet_01v8
+x1 tail inp outn vss sky130_fd_pr__nfet_01v8
+x2 outp inn tail vss sky130_fd_pr__nfet_01v8
+x3 tail nbias vss vss sky130_fd_pr__nfet_01v8
+x4 vdd outp vss sky130_fd_pr__res_high_po
+.ends la_stage
+}
+
 proc rounded {pairs} {
     set result {}
     foreach {name value} $pairs {
@@ -53,6 +77,28 @@ test noise-group-nested {a fixed-width resistor counts to its own instance} -bod
     rounded [noise::devices {r.a.x5.x0.rbody 3.0 r.a.x5.x0.rhead 4.0} {a.x5}]
 } -result {a.x5 5}
 
+test noise-group-fingers {two fingers of 3 and 4 give one line of 5} -body {
+    set netlist [terminals::parse "$stage\nxla1 a b c d e f 0 la_stage"]
+    rounded [noise::group $netlist {
+        xla1.x0 3.0 xla1.x1 4.0 xla1.x2 2.0 xla1.x3 1.0 xla1.x4 6.0 rpd 7.0
+    }]
+} -result {{xla1 M1} 5 {xla1 M2} 2 {xla1 M3} 1 xla1.x4 6 rpd 7}
+
+test noise-group-instances {each instance of a cell keeps its own lines} -body {
+    set netlist [terminals::parse [join [list $stage \
+        "xla1 a b c d e f 0 la_stage" "xla2 c d g h e f 0 la_stage" \
+        "xla3 g h i j e f 0 la_stage"] \n]]
+    rounded [noise::group $netlist {
+        xla1.x0 1.0 xla2.x0 2.0 xla3.x0 3.0 xla3.x3 4.0
+    }]
+} -result {{xla1 M1} 1 {xla2 M1} 2 {xla3 M1} 3 {xla3 M3} 4}
+
+test noise-group-missing {a signature device that is gone fails} -body {
+    set netlist [terminals::parse "[string map {"nbias vss vss" "nbias tail vss"} $stage]
+        xla1 a b c d e f 0 la_stage"]
+    noise::group $netlist {xla1.x0 1.0}
+} -returnCodes error -result {M3 (nfet, drain tail, gate nbias, source vss) not found in la_stage}
+
 test noise-rank {largest first} -body {
     noise::rank {a 1.0 b 3.0 c 2.0}
 } -result {b 3.0 c 2.0 a 1.0}
@@ -75,17 +121,36 @@ test noise-rank-few {fewer than ten} -body {
 
 test noise-main {shares and ranking of a run with known sources} -setup {
     set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) $run
+    set ::env(SIGNOFF_DIR) [folder noise_main]
 } -body {
     noise::main
 } -cleanup {
     unset ::env(SIGNOFF_DIR)
     array set ::env $saved
+    removeDirectory noise_main
 } -output {ms_na = 50
 mp_na = 120
 rf_na = 50
 mb_na = 20
-rank 1: xrgc.x2 120.0 nA (72.0 %)
+rank 1: xrgc MP 120.0 nA (72.0 %)
+rank 2: xrgc MS 50.0 nA (12.5 %)
+rank 3: xfb RF 50.0 nA (12.5 %)
+rank 4: xrgc MB 20.0 nA (2.0 %)
+rank 5: rpd 14.1 nA (1.0 %)
+}
+
+test noise-main-instances {every instance ranked in the run folder} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set dir [folder noise_instances]
+    set ::env(SIGNOFF_DIR) $dir
+} -body {
+    noise::main
+    terminals::contents [file join $dir noise_instances.txt]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    removeDirectory noise_instances
+} -output * -match glob -result {rank 1: xrgc.x2 120.0 nA (72.0 %)
 rank 2: xfb.x0 50.0 nA (12.5 %)
 rank 3: xrgc.x1 40.0 nA (8.0 %)
 rank 4: xrgc.x0 30.0 nA (4.5 %)
@@ -95,10 +160,7 @@ rank 6: rpd 14.1 nA (1.0 %)
 
 test noise-main-sum {sources that do not add up to the total fail} -setup {
     set saved [array get ::env SIGNOFF_DIR]
-    set dir [makeDirectory noise_sum]
-    foreach name {run.sp cells.spice} {
-        file copy -force [file join $run $name] $dir
-    }
+    set dir [folder noise_sum]
     set raw [terminals::contents [file join $run noise_sources.raw]]
     makeFile [string map {" 0\t1.414213562373095e-05" " 0\t2.0e-05"} $raw] \
         noise_sources.raw $dir
@@ -113,13 +175,8 @@ test noise-main-sum {sources that do not add up to the total fail} -setup {
 
 test noise-main-missing-device {a share whose device is gone fails} -setup {
     set saved [array get ::env SIGNOFF_DIR]
-    set dir [makeDirectory noise_missing]
-    foreach name {run.sp noise_sources.raw} {
-        file copy -force [file join $run $name] $dir
-    }
-    set cells [terminals::contents [file join $run cells.spice]]
-    makeFile [string map {"x pg vdd" "x pgate vdd"} $cells] cells.spice $dir
-    set ::env(SIGNOFF_DIR) $dir
+    set cells [terminals::contents [file join $here cases noise_cells.spice]]
+    set ::env(SIGNOFF_DIR) [folder noise_missing [string map {"x pg vdd" "x pgate vdd"} $cells]]
 } -body {
     noise::main
 } -cleanup {
@@ -128,6 +185,19 @@ test noise-main-missing-device {a share whose device is gone fails} -setup {
     removeDirectory noise_missing
 } -returnCodes error -output {}\
     -result {MP (pfet, drain x, gate pg, source vdd) not found in rgc_input}
+
+test noise-main-no-signature {a cell without its signature devices fails} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [folder noise_partial \
+        [terminals::contents [file join $run cells.spice]]]
+} -body {
+    noise::main
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    removeDirectory noise_partial
+} -returnCodes error -output {}\
+    -result {M1 (nfet, drain x, gate gate, source in, body in) not found in rgc_input}
 
 test noise-main-env {no run folder fails} -setup {
     set saved [array get ::env SIGNOFF_DIR]

@@ -83,7 +83,7 @@ proc noise::devices {elements kit} {
     foreach path $kit {
         dict set known $path 1
     }
-    set power {}
+    set parts {}
     dict for {element value} $elements {
         regsub {^[a-z]\.} $element {} path
         set device $path
@@ -95,14 +95,47 @@ proc noise::devices {elements kit} {
                 break
             }
         }
-        if {![dict exists $power $device]} {
-            dict set power $device 0.0
+        lappend parts $device $value
+    }
+    return [sums $parts]
+}
+
+# Power sums of the fingers of each signature device, one line for each
+# instance of its cell (xla1 M1, xla2 M1, ...), and every other device alone
+proc noise::group {netlist devices} {
+    set owner {}
+    foreach {cell label kind nets} $terminals::signatures {
+        foreach path [dict keys [terminals::instances $netlist $cell]] {
+            foreach name [terminals::device $netlist $cell $label] {
+                if {![dict exists $owner $path.$name]} {
+                    dict set owner $path.$name "$path $label"
+                }
+            }
         }
-        dict set power $device [expr {[dict get $power $device] + $value**2}]
+    }
+
+    set parts {}
+    dict for {device value} $devices {
+        if {[dict exists $owner $device]} {
+            set device [dict get $owner $device]
+        }
+        lappend parts $device $value
+    }
+    return [sums $parts]
+}
+
+# Power sum by name of a list of names and rms values, in order of first sight
+proc noise::sums {parts} {
+    set power {}
+    foreach {name value} $parts {
+        if {![dict exists $power $name]} {
+            dict set power $name 0.0
+        }
+        dict set power $name [expr {[dict get $power $name] + $value**2}]
     }
     set result {}
-    dict for {device sum} $power {
-        dict set result $device [expr {sqrt($sum)}]
+    dict for {name sum} $power {
+        dict set result $name [expr {sqrt($sum)}]
     }
     return $result
 }
@@ -179,13 +212,24 @@ proc noise::main {} {
         set value [expr {1e9 * [share $netlist $devices $cell $label] / $z}]
         lappend lines [format "%s = %.6g" $figure $value]
     }
-    puts [join $lines \n]
+    lappend lines {*}[ranking [rank [group $netlist $devices]] $total $z]
 
+    # every instance alone, one line a finger
+    set channel [open [file join $dir noise_instances.txt] w]
+    puts $channel [join [ranking [rank $devices [dict size $devices]] $total $z] \n]
+    close $channel
+
+    puts [join $lines \n]
+}
+
+proc noise::ranking {ranked total z} {
+    set lines {}
     set rank 0
-    foreach {device value} [rank $devices] {
-        puts [format "rank %d: %s %.1f nA (%.1f %%)" [incr rank] [name $device] \
+    foreach {device value} $ranked {
+        lappend lines [format "rank %d: %s %.1f nA (%.1f %%)" [incr rank] [name $device] \
             [expr {1e9 * $value / $z}] [expr {100 * $value**2 / $total**2}]]
     }
+    return $lines
 }
 
 if {[info exists ::argv0]
