@@ -57,6 +57,26 @@ test headroom-main-env {no sign-off environment fails} -setup {
     array set ::env $saved
 } -returnCodes error -result {SIGNOFF_HEADER is not set}
 
+test headroom-simulate-log {the log that ngspice writes itself is read} -setup {
+    set dir [makeDirectory headroom_log]
+    makeFile "margin deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho margin_mv = 221.5\n.endc\n.end" \
+        headroom.sp $dir
+} -body {
+    set log [headroom::simulate $dir]
+    list [regexp -line {^margin_mv = 221.5$} $log] \
+        [expr {$log eq [terminals::contents [file join $dir headroom.log]]}]
+} -cleanup {
+    removeDirectory headroom_log
+} -result {1 1}
+
+test headroom-simulate-no-deck {a missing deck fails} -setup {
+    set dir [makeDirectory headroom_empty]
+} -body {
+    headroom::simulate $dir
+} -cleanup {
+    removeDirectory headroom_empty
+} -returnCodes error -match glob -result {ngspice failed on */headroom_empty/headroom.sp: *}
+
 test headroom-simulate-fails {an ngspice error fails the run} -setup {
     set dir [makeDirectory headroom_error]
     makeFile "bad deck\nv1 a 0 1\n.control\nop\nlet x = v(nothere)\n.endc\n.end" \

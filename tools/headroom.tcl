@@ -62,13 +62,7 @@ proc headroom::simulate {dir} {
         "set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1"
         "set norefvalue" "set numdgt=10"} \n]
 
-    set previous [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b headroom.sp 2>@1} log]
-    cd $previous
-    if {$failed} {
-        error "ngspice failed on $dir/headroom.sp:\n$log"
-    }
+    set log [deck::ngspice $dir headroom]
     if {[regexp -line -nocase {^.*(\merror\M|aborted).*$} $log line]} {
         error "ngspice: $line\n$log"
     }
