@@ -35,7 +35,7 @@ eased to close a case.
      - M1 and M2 in isolated p-wells with body at source, M2 and M3 at L of
        0.5 um or more, node table from simulation.
      - ``headroom`` row (least VDS - VDSAT at least 50 mV, photocurrent 0 to
-       500 uA, every corner); operating points at tt in the README.
+       500 uA, every corner); operating points at tt in the design guide.
    * - 3
      - 500 uApp with RF = 1 kOhm clips the feedback amplifier at one corner, the
        loop opens and M1 leaves saturation.
@@ -90,7 +90,7 @@ eased to close a case.
      - Benches find the devices that they need by the nets on their terminals
        and type (``tools/terminals.tcl``), with drain and source either way
        round and every finger, and stop with the device's signature when one is
-       missing. The README lists the internal nets that the layout must label.
+       missing. The design guide lists the internal nets that the layout must label.
      - ``tests/terminals.test``, ``tests/noise.test`` and
        ``tests/headroom.test``; ``noise``, ``headroom`` and ``mb_sweep`` on the
        extracted core at every corner in the CI run named in the README.
@@ -103,7 +103,7 @@ eased to close a case.
        headroom.
      - high
      - M4 gets an n-well of its own outside the deep n-well, inside the rings.
-       The README's frozen device list gives every body connection.
+       The frozen device list in the design guide gives every body connection.
      - LVS of ``fb_amp`` passes in ``signoff/rgc_core.toml`` with M4's n-well at
        ``out``; ``headroom`` on the extracted core, 67 mV at worst.
    * - 11
@@ -120,8 +120,8 @@ eased to close a case.
        moving.
      - high
      - Three steps: crossings, noise and the booster on the schematic with the
-       sizes frozen (README, frozen devices); then the drawing and extraction;
-       then the model.
+       sizes frozen (design guide, Devices of the RGC core); then the drawing and
+       extraction; then the model.
      - each step's own runs; this step's are ``make crossings``
        (``doc/crossings.md``) and the CI run named in the README.
    * - 13

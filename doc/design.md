@@ -1,0 +1,333 @@
+# Oshtia design guide
+
+The blocks of Oshtia are hand-written SPICE subcircuits in `cells/`, listed with their
+ports in the [README](../README.md#blocks). The RGC core (`rgc_input` and `fb_amp`) is
+also drawn, and every chain bench simulates its extracted netlist.
+
+## Blocks
+
+`fb_amp` has an `nbias` port beyond the plan's list. The gain stage needs bias currents
+that do not move with the resistor corner: the quiescent current of M3P and the 100 uA
+sink beside M3 are mirrored from it. A first cut with M3's current set by a resistor
+spread the loop bandwidth by 2.4 times over the corners.
+
+Operating points from the `headroom` bench (schematic, volts), dark and at 500 uA of DC
+photocurrent:
+
+| Node | tt, dark | tt, 500 uA | ss_cold, dark | ss_cold, 500 uA | ff_hot, dark | ff_hot, 500 uA |
+|---|---|---|---|---|---|---|
+| input (VGS of MB) | 0.655 | 0.665 | 0.703 | 0.715 | 0.583 | 0.595 |
+| gate of M1 | 1.401 | 1.334 | 1.498 | 1.438 | 1.273 | 1.194 |
+| X | 1.358 | 1.372 | 1.473 | 1.488 | 1.219 | 1.234 |
+| TIA output | 1.321 | 1.034 | 1.460 | 1.144 | 1.163 | 0.907 |
+| converter output | 1.408 | 1.417 | 1.300 | 1.311 | 1.519 | 1.527 |
+
+X is highest at ss_cold, where it leaves MP 0.24 V of the 1.71 V supply. The least
+VDS - VDSAT there is MP's, 69 mV. The TIA output falls by 0.3 V from dark to 500 uA,
+because RF is 600 Ohm, and it is lowest at ff_hot, where the converter tail and, through
+M4, the gain stage's drain n3 need it.
+
+### Devices of the RGC core
+
+The sizes of `rgc_input` and `fb_amp` below are the ones that the layout draws. Every
+nfet not named otherwise sits in the p-well at `vss` and every pfet in an n-well at `vdd`.
+Three devices have wells of their own: M1's p-well is at `in`, M2's p-well at `n2`, and
+M4's n-well at `out`. The body of a res_high_po is the well under it, at `vss`. W is the
+total width of all fingers.
+
+`rgc_input`:
+
+| Device | Role | Type | W / L (um), fingers | Drain, gate, source | Body |
+|---|---|---|---|---|---|
+| xm1 | M1, common gate | nfet | 130 / 0.25, 26 | `x`, `gate`, `in` | `in` |
+| xmb | MB, booster | nfet | 20 / 0.15, 4 | `boost`, `sense`, `vss` | `vss` |
+| xrb | RB, booster load | res_high_po | 0.69 / 14.79 | `vdd`, `boost` | `vss` |
+| xcb | booster pole, 4 pF | cap_mim_m3_1 | 3 units of 25.98 x 25.98 | `boost`, `vss` | |
+| xml | local master source | pfet | 38.8 / 1, 8 | `nloc`, `pbias`, `vdd` | `vdd` |
+| xmd | local master | nfet | 30 / 1, 6 | `nloc`, `nloc`, `sd` | `vss` |
+| xrd | master degeneration | res_high_po | 1.41 / 9.42 | `sd`, `vss` | `vss` |
+| xrn | bias filter, 80 kOhm | res_high_po | 0.35 / 79.4 | `nloc`, `nf` | `vss` |
+| xcn | bias filter, 8 pF | cap_mim_m3_1 | 5 units of 28.17 x 28.17 | `nf`, `vss` | |
+| xms | MS, M1 bias sink | nfet | 210 / 1, 42 | `in`, `nf`, `sms` | `vss` |
+| xrs0 to xrs6 | MS degeneration, 7 units | res_high_po | 1.41 / 9.42 each | `sms`, `vss` | `vss` |
+| xmpn | MP reference sink | nfet | 60 / 1, 12 | `pgate`, `nf`, `spn` | `vss` |
+| xrpn0, xrpn1 | its degeneration, 2 units | res_high_po | 1.41 / 9.42 each | `spn`, `vss` | `vss` |
+| xmpm | MP master | pfet | 83.2 / 0.5, 16 | `pgate`, `pgate`, `vdd` | `vdd` |
+| xrpg | MP gate filter, 18 kOhm | res_high_po | 0.35 / 17.2 | `pgate`, `pg` | `vss` |
+| xcp | MP gate filter, 25 pF | pfet (MOS capacitor) | 240 / 18, 12 | `vdd`, `pg`, `vdd` | `vdd` |
+| xmp | MP, X load | pfet | 340 / 0.5, 68 | `x`, `pg`, `vdd` | `vdd` |
+
+`fb_amp`:
+
+| Device | Role | Type | W / L (um), fingers | Drain, gate, source | Body |
+|---|---|---|---|---|---|
+| xm2 | M2, input follower | nfet | 450 / 0.35, 90 | `vdd`, `x`, `n2` | `n2` |
+| xr2 | R2, follower load | res_high_po | 1.41 / 3.13 | `n2`, `vss` | `vss` |
+| xm3 | M3, gain stage | nfet | 80 / 0.5, 16 | `n3`, `n2`, `vss` | `vss` |
+| xm3p | M3P, class-AB pull-up | pfet | 300 / 0.35, 60 | `n3`, `g3p`, `vdd` | `vdd` |
+| xcac | M3P gate coupling, 5 pF | cap_mim_m3_1 | 3 units of 28.87 x 28.87 | `n2` (top), `g3p` | |
+| xm3k | M3K, sink beside M3 | nfet | 120 / 1, 24 | `n3`, `gk`, `vss` | `vss` |
+| xm3q | M3K master source | pfet | 105 / 0.35, 21 | `gk`, `g3`, `vdd` | `vdd` |
+| xm3kd | M3K master | nfet | 120 / 1, 24 | `gk`, `gk`, `vss` | `vss` |
+| xm3n | M3P bias sink | nfet | 7 / 1, 1 | `g3`, `nbias`, `vss` | `vss` |
+| xm3m | M3P master | pfet | 75 / 0.35, 15 | `g3`, `g3`, `vdd` | `vdd` |
+| xrb | M3P bias feed, 55 kOhm | res_high_po | 0.35 / 54.3 | `g3`, `g3p` | `vss` |
+| xrz | compensation zero, 140 Ohm | res_high_po | 5.73 / 1.2 | `n3`, `nc` | `vss` |
+| xcc | compensation, 1.45 pF | nfet (MOS capacitor) | 97 / 2, 10 | `nc`, `vdd`, `nc` | `vss` |
+| xm4 | M4, output follower | pfet | 1120 / 0.15, 224 | `vss`, `n3`, `out` | `out` |
+| xr4 | R4, follower pull-up | res_high_po | 2.85 / 6.63 | `vdd`, `out` | `vss` |
+| xrf | RF, feedback, 600 Ohm | res_high_po | 1.41 / 1.41 | `out`, `fb` | `vss` |
+
+## Layout
+
+`rgc_input` and `fb_amp` are drawn by `layout/rgc_core.tcl`, a Magic script run in batch
+(`make layout`), from the kit's device generators. It writes `build/layout/CELL.gds`;
+nothing drawn or extracted is committed. Each block is one column of device rows with a
+channel of metal3 tracks on its left, one track a net, and every terminal reaches its
+track through a metal2 stub in its own row. Large devices are split into rows, and each
+mirror master sits between the halves of its copies (MD between the halves of MS and
+MPN, MPM between those of MP, M3M between those of M3P and M3Q, M3KD between those of
+M3K).
+
+Both blocks sit in deep n-well with an n-well ring and n+ ring to `vdd`, inside a p+ ring
+to `vss`. The pfets share an n-well at `vdd`. The other nfets, the resistors and the MIMs
+stand on a p-well at `vss`. M1's p-well (at `in`) and M2's (at `n2`) are kept to the
+device and its tap, because their junctions to the deep n-well load the input and the
+follower output. M4's n-well (at `out`) stands above the deep n-well, 4.6 um from it and
+inside both rings, because an n-well that touches the deep n-well is tied to `vdd`.
+
+![RGC core layout](rgc_core_layout.png)
+
+The picture (`make layout-png`, `tools/layout_png.py` through KLayout) shows metal, poly,
+diffusion, the wells and the MIM layer; `rgc_input` is on the left.
+
+| Cell | Size (um) | Area (um2) | Wiring capacitance of its main nets, extracted at tt (fF) |
+|---|---|---|---|
+| `rgc_input` | 119.8 x 269.7 | 32,298 | `in` 91, `x` 94, `boost` 208, `gate` 15 |
+| `fb_amp` | 55.4 x 269.9 | 14,936 | `x` 58, `n2` 408, `n3` 202, `out` 330, `g3p` 358 |
+
+The wiring figures are the sums of the coupling capacitors on each net in the extracted
+netlist. They include the well junctions (M2's p-well against the deep n-well on `n2`,
+M4's n-well against the substrate on `out`) and the metal4 over metal3 inside each MIM,
+which Magic adds on top of the device (most of `boost` and `g3p`).
+
+`signoff/rgc_core.toml` (kind `analog`, corners tt, ss_hot and ff_cold) runs DRC in KLayout
+and Magic, LVS with netgen and the extraction, and holds one row on each block alone:
+`rgc_rin_lf`, the RGC stage's input resistance at 1 MHz with X held through 600 Ohm
+(`benches/rgc_rin.sp`, at most 30 Ohm, where the booster divides 1/gm1 of about 100 Ohm),
+and `fb_gain_lf`, the open-loop gain of the feedback amplifier at 1 MHz with RF as its
+load and the loop broken for AC by 1 GH and 1 F (`benches/fb_gain.sp`, at least 26 dB).
+The bias block that feeds both benches stays schematic. `signoff/oshtia.toml` gives both
+blocks their `layout` and `parasitics = "c"` keys, so every chain bench simulates their
+extracted netlists, and a missing layout fails the run.
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`. Each includes `cells/oshtia_rx.spice`,
+the board (`board.inc`: the 1 pF photodiode with its shunt resistance and bias, the
+reference pad and the 200 fF loads) and a supply with its bond-wire resistance.
+The photocurrent flows into the input, and every bench starts from the operating point at
+the mean photocurrent.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| `ac` | AC of the whole chain at 5 uA | `z50_dbohm`, `bw_mhz` (TIA and converter), `lf_khz` (whole chain), `tia_dbohm`, `conv_gain`, `la_gain`, `rin_1m_ohm`, `rin_50m_ohm`, `rin_350m_ohm` |
+| `noise` | .noise at the converter output, then `tools/noise.tcl` | `in_rms_na`, the shares of MS, MP, RF and MB, the referred density at 1 kHz to 10 MHz, and the ten largest devices |
+| `eye` | PRBS7 at 500 Mb/s, 100 ps edges, two pattern periods, `ipp` of 10 and 500 uA | `errors`, `height_mv`, `swing_mvpp`, `ddj_ui`, `power_mw` from `tools/eye.tcl` |
+| `offset` | operating point, dark, 30 mismatch samples | `vos_mv`, `conv_offset_mv`, `loop_gain` |
+| `loops` | Tian probes at the three loop breaks, at 5 and 250 uA | `rgc_pm_deg`, `tia_pm_deg`, `offset_pm_deg` |
+| `startup` | 10 us supply ramp from zero, dark, 300 us | `settle_us` |
+| `headroom` | command bench `tools/headroom.tcl`, DC sweep of the photocurrent from 0 to 500 uA | `margin_mv`, least VDS - VDSAT of the signal path |
+| `mb_sweep` | command bench `tools/mb_sweep.tcl`, operating point and .noise at 17 MB widths from 1.8 to 1280 um | `noise_ratio`, `optimum_as_built_um`, `optimum_full_bandwidth_um` |
+| `res_noise` | a lone res_high_po against a plain resistor in .noise | `noise_ratio` |
+| `model` | command bench `model/fit.tcl`, block benches, the model's fit and its AC against the chain's | `bw_error_pct`, `model_bw_mhz`, `chain_bw_mhz`, the fitted parameters |
+
+`in_rms_na` is the converter output noise integrated from 1 kHz to 350 MHz, divided by
+the transimpedance at 50 MHz. The eye measurement decides each bit of the second pattern
+period at the eye centre, which lies half a UI after the mean zero crossing, and gives the
+peak-to-peak spread of the zero crossings against the bit grid. The `rin` figures are the
+impedance looking into the receiver's input, without the photodiode, taken through a 0 V
+source between the board and the input pin.
+
+For the plots, `ac` also writes `ac.dat` into its run folder (`zdb`, the transimpedance
+of TIA and converter in dBOhm, and `rin` against frequency) and `noise` writes `noise.dat`
+(`dens`, the referred density in pA per root Hz). The eye plot folds `eye.dat` of the
+second pattern period over 2 UI.
+
+`mb_sweep` finds MB, M1, MS and the booster MIM by their terminals, like the other
+benches below, and scales every finger of MB by its instance name. Each width
+prints its input noise, MB's share of it, the booster term of the RGC noise equation for
+the booster as built and at full bandwidth, and the VDS - VDSAT of MS, M1 and MB. The two
+optima are the widths where that equation is least. `doc/design_notes.md` gives the
+equation and the sweep at tt and ff_hot.
+
+The noise ranking is printed beside the figures and is not judged. Each line gives one
+device with all its noise sources summed in power (both halves of a poly resistor, every
+source of a MOS, every finger of an extracted device), referred like `in_rms_na`, and its
+share of the total power, for example `rank 1: xrgc MP 208.6 nA (34.0 %)` at ff_hot. A
+device with a signature (below) is named by the instance path of its cell below the core
+and its label, with one line for each instance of the cell (`xla1 M1`, `xla2 M1`,
+`xla3 M1`). Any other device is named by its own instance path, as the netlist calls it,
+so an extracted device without a signature shows up as `xrgc.x57`, one line for each
+finger. The run folder keeps a ranking of every instance alone in `noise_instances.txt`.
+The script stops when the devices do not add up to the total noise within 1 %.
+
+### Devices by their terminals
+
+An extracted netlist keeps the cell's name and ports but is flat, numbers its devices
+afresh (X0, X1, ...), can split a device into several finger instances and can swap the
+drain and source of a MOS. The benches that need single devices, `noise` for its shares,
+`headroom` for the signal path and `mb_sweep` for the booster, therefore find them by the
+nets on their terminals with `tools/terminals.tcl` and take every instance that matches.
+`noise` reads the cells that signoff writes beside its deck (`cells.spice`) in its post
+script. `headroom` is a command bench, because its deck has to name the devices before it
+runs. `tools/headroom.tcl` writes the finger list into the run folder as
+`headroom_devices.inc` and runs `benches/headroom.sp` on the sign-off cells in place of
+the schematic ones. A device that is not found stops the run with its signature, for
+example `noise: MS (nfet, drain in, gate nf, source sms) not found in rgc_input`.
+
+| Cell | Device | Type | Drain | Gate | Source | Body |
+|---|---|---|---|---|---|---|
+| `rgc_input` | M1 | nfet | `x` | `gate` | `in` | `in` |
+| `rgc_input` | MB | nfet | `boost` | `sense` | `vss` | any |
+| `rgc_input` | MS | nfet | `in` | `nf` | `sms` | any |
+| `rgc_input` | MP | pfet | `x` | `pg` | `vdd` | any |
+| `rgc_input` | CB | cap_mim_m3_1 | ends `boost` and `vss` | | | |
+| `fb_amp` | M2 | nfet | `vdd` | `x` | `n2` | `n2` |
+| `fb_amp` | M3 | nfet | `n3` | `n2` | `vss` | any |
+| `fb_amp` | M3P | pfet | `n3` | `g3p` | `vdd` | any |
+| `fb_amp` | M4 | pfet | `vss` | `n3` | `out` | `out` |
+| `fb_amp` | M3K | nfet | `n3` | `gk` | `vss` | any |
+| `fb_amp` | RF | res_high_po | ends `out` and `fb` | | | |
+| `s2d` | M1 | nfet | `outp` | `in` | `tail` | any |
+| `s2d` | M2 | nfet | `outn` | `ref` | `tail` | any |
+| `s2d` | M3 | nfet | `tail` | `nlow` | `vss` | any |
+| `la_stage` | M1 | nfet | `outn` | `inp` | `tail` | any |
+| `la_stage` | M2 | nfet | `outp` | `inn` | `tail` | any |
+| `la_stage` | M3 | nfet | `tail` | `nbias` | `vss` | any |
+
+Drain and source may come either way round, and so may the ends of RF and CB. The body
+is checked only where the device sits in a well of its own, because an extraction can
+name the substrate otherwise (`VSUBS`). The signatures need these internal nets beside
+the ports. The extraction takes their names from the schematic through the LVS match, and
+the layout labels them on their tracks as well, so that a run on a changed layout still
+finds them:
+
+| Cell | Internal nets |
+|---|---|
+| `rgc_input` | `nf`, `sms`, `pg` |
+| `fb_amp` | `n2`, `n3`, `g3p`, `gk` |
+| `s2d` | `tail`, `ref`, `nlow` |
+| `la_stage` | `tail` |
+
+Both command benches build their decks with `tools/deck.tcl`, which puts the sign-off
+cells and the parent's own wiring where a bench deck includes `cells/oshtia_rx.spice`.
+`mb_sweep` reads the cells as text, because it rewrites MB's width in them. Signoff writes
+the extracted netlists into that text, so no include has to be followed.
+
+## Model
+
+`model/oshtia_rx.va` is a Verilog-A model of one channel with the ports of `oshtia_rx`
+(`in outp outn iref vdd vss`), so that a netlist can hold either. It is compiled by OpenVAF
+(`make model`) and loaded through `[spice] osdi` in `signoff/oshtia.toml`. An instance is
+`ndut in outp outn iref vdd 0 NAME` with a card `.model NAME oshtia_rx ...`, and every
+parameter left out takes its value from the tt fit. Only continuous-time terms are used,
+because OpenVAF compiles `cross`, `timer`, `transition`, `idtmod` and `absdelay` but gives
+wrong results with them. The model is noiseless and draws no supply current.
+
+| Part | Model | Parameters | Fitted from |
+|---|---|---|---|
+| Input | a resistance to the input bias level, and the reference pin a resistance to `vss` | `rin`, `vin`, `riref` | input impedance at 1 MHz, operating point |
+| TIA | transimpedance, a real pole and a series RLC into 1 pF for the peaking pair | `ztia`, `ftia_real`, `ftia`, `qtia` | `tia_out` per ampere at 1 MHz; least squares in dB from f3/20 to 1.5 f3 |
+| Converter | gain on the TIA output less its RC low-pass, then one pole | `gconv`, `fref`, `fconv` | converter output over `tia_out`: 20 MHz, lower -3 dB frequency, 400 MHz |
+| Stages 1 and 2 | `swing * tanh(gla * x / swing)`, then one pole | `gla`, `swing`, `fla` | middle stage at 1 MHz and 400 MHz, DC sweep of the output stage |
+| Stage 3 | the same limiter, each pin driven through `rout` around `vocm`, with `cout` on the pin | `rout`, `cout`, `vocm` | test current into the output stage, its pole at 400 MHz less the 200 fF board load |
+| Offset loop | a lossy RC integrator of `outp - outn`, subtracted at the converter | `aos`, `fos` | converter output over the loop input, at 1 mHz and its -3 dB frequency |
+
+The `model` bench (`model/fit.tcl`) fits the model at the corner it runs at. It builds three
+block benches on the sign-off cells, so the RGC core is extracted there as in the chain:
+
+- `front`: bias, `rgc_input` and `fb_amp` with the board's 1 pF photodiode at 5 uA, the
+  converter loaded by two limiting stages.
+- `stage`: a driver stage feeds a middle stage loaded by another stage, and an output stage
+  with 200 fF and its 25 fF wire. A copy with quiet inputs takes a test current for
+  `rout`, and a DC sweep of +-0.4 V at the driver gives the swing.
+- `offset`: the offset loop driving the converter's load taps, with the converter input at
+  the TIA output level and the loop inputs at the output common mode.
+
+Each gain is taken between the block's own pins, so that its source does not enter. The
+single poles are placed to give the measured magnitude at 400 MHz, where the chain's band
+edge lies, and the swing is the smaller of the two saturated output levels. The card goes
+into the run folder as `oshtia_fit.inc`. The fitted model and the transistor chain then run
+the AC of `benches/ac.sp` (5 uA, 10 kHz to 5 GHz at 40 points a decade), and the bandwidth
+of each is the last fall of `outp - outn` through 3 dB below its value at 50 MHz.
+`bw_error_pct` is the difference of the two in percent of the chain's. The low-frequency
+corners of both are printed beside it and not judged.
+
+Results of the `model` bench in the run named under Results in the
+[README](../README.md#results), model against the chain
+with the RGC core extracted:
+
+| Corner | `model_bw_mhz` | `chain_bw_mhz` | `bw_error_pct` | `model_lf_khz` | `chain_lf_khz` |
+|---|---|---|---|---|---|
+| tt | 408.3 | 410.9 | 0.65 | 489.5 | 495.6 |
+| ss_cold | 387.2 | 390.3 | 0.80 | 426.6 | 448.6 |
+| ss_hot | 332.4 | 340.9 | 2.50 | 380.5 | 372.1 |
+| ff_cold | 490.7 | 486.7 | 0.83 | 652.1 | 658.2 |
+| ff_hot | 360.2 | 354.9 | 1.51 | 589.5 | 593.7 |
+
+The locked row `model_bandwidth` holds `bw_error_pct` to 10 %. The project row `model_bw`
+holds the model's own bandwidth to at least 300 MHz, so that a circuit fault that the fit
+takes into the model still shows. It is taken from `in` to the outputs, so it sits below the
+specification's `bandwidth` row at the converter output: at ss_hot the transistor chain
+reads 341 MHz there against 374 MHz at the converter, because the last stage's 1.05 kOhm
+output resistance and the 200 fF load add a pole near 500 MHz. One `model` run takes about
+22 s here.
+
+### Long eyes and sensitivity
+
+`make long-eyes` (`model/long_eyes.tcl`, outside CI) runs `signoff sim` of `model` and
+`noise` at each of the five corners, so the model is fitted and the input noise taken
+with the RGC core extracted. The fitted model is then driven by a PWL source in the
+netlist that `tools/prbs.tcl` writes (PRBS7 or PRBS15, 500 Mb/s, 100 ps edges) through
+the board's photodiode, and `tools/eye.tcl` measures every bit after a lead.
+
+The sensitivity takes the eye opening from a PRBS15 eye at 0.1 uApp, where every stage is
+linear, as a fraction of the swing without ISI (input swing times the transimpedance at
+50 MHz of the same run). At a bit error ratio of 1e-12 the opening must be 2 Q = 14.06
+times the input noise, so the sensitivity is 2 Q `in_rms_na` over that fraction. The noise
+is the `.noise` estimate of the transistors, and the model's transients are noiseless.
+The long eyes (PRBS7 over 64 periods, PRBS15 over one whole period, at 10 and 500 uApp)
+run at tt and at the corner of the worst sensitivity. `doc/long_eyes.md` holds the last
+run with its commit, failures included.
+
+## Faults
+
+Three planted faults are `[[fault]]` entries. Each is a patch in `tests/faults/` whose first
+lines say that it is a deliberate test bug, applied by signoff to a copy of the project.
+
+| Fault | Slip | Configuration | Must fail | Seen by hand |
+|---|---|---|---|---|
+| `la_neutralization_same_side` | the limiting stage's neutralization capacitors go to the same-side outputs and add Miller capacitance | `signoff/oshtia.toml` | `spec:model_bw` | `model` at ss_hot: 168.5 MHz for the model, 142.4 MHz for the chain |
+| `offset_loop_inputs_swapped` | the offset loop senses `outn` and `outp` the wrong way round, so its feedback is positive | `signoff/oshtia.toml` | `spec:offset_loop_gain` | `offset` at tt: loop gain 0.0005, output offset -977 mV |
+| `m1_well_tap_to_vss` | the tap of M1's p-well is tied to `vss` instead of `in` in the layout script | `signoff/rgc_core.toml` | `lvs` | `signoff run signoff/rgc_core.toml --only faults`: passed (LVS of `rgc_input` fails on M1's body) |
+
+In the run named under Results in the [README](../README.md#results), every fault turned
+its item failing (the `faults` check passed 2 of 2 in `signoff/oshtia.toml` and 1 of 1 in
+`signoff/rgc_core.toml`).
+The first fault reaches the model because the fit reads the changed stage, and the
+model's own row fails with it. In that run the model also missed its agreement row, by
+18 % at ss_hot.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one block a file, and the parent |
+| `benches/` | ngspice decks, board includes, the generated PRBS7 stimulus |
+| `layout/` | `rgc_core.tcl`, the Magic script that draws `rgc_input` and `fb_amp` |
+| `model/` | the Verilog-A model, its fit and its long eyes |
+| `tools/` | Tcl: the PRBS writer, the eye measurement, the MB width sweep, the device search by terminals, the deck assembly on the sign-off cells, the noise ranking, the headroom bench, the crossings run and report; Python: the layout picture and the datasheet plots |
+| `tests/` | tcltest suites (`tests/all.tcl`), their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the chain and of the drawn core, the locked limits, the pending list |
+| `doc/` | datasheet, design guide, design review, design notes, the crossings report that `make crossings` writes, the long eyes that `make long-eyes` writes, the layout picture that `make layout-png` writes, the plots that `make plots` writes |
