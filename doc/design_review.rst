@@ -2,13 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-specification and the plan and worked concrete cases through it by hand. A second
-reading of the plan added one case on the extracted rows. After the first chain met
-every row, the plan for the corners, the layout and the model was read again by one
-reviewer with the specification and the project as it stood (cases 9 to 13), and the
-crossing runs and the noise ranking of the first chain gave cases 14 to 16. The table
-keeps every case, what changed, and the bench or run that now shows it. Nothing was
-eased to close a case.
+specification and the plan and worked concrete cases through it on paper, from the
+kit's device figures, with nothing simulated. A second reading of the plan added one
+case on the extracted rows. After the first chain met every row, the plan for the
+corners, the layout and the model was read again by one reviewer with the specification
+and the project as it stood (cases 9 to 13), and the crossing runs and the noise ranking
+of the first chain gave cases 14 to 16. The table keeps every case, what changed, and
+the bench or run that now shows it. Nothing was eased to close a case.
 
 .. list-table::
    :header-rows: 1

@@ -306,11 +306,11 @@ run with its commit, failures included.
 Three planted faults are `[[fault]]` entries. Each is a patch in `tests/faults/` whose first
 lines say that it is a deliberate test bug, applied by signoff to a copy of the project.
 
-| Fault | Slip | Configuration | Must fail | Seen by hand |
+| Fault | Slip | Configuration | Must fail | Seen in |
 |---|---|---|---|---|
-| `la_neutralization_same_side` | the limiting stage's neutralization capacitors go to the same-side outputs and add Miller capacitance | `signoff/oshtia.toml` | `spec:model_bw` | `model` at ss_hot: 168.5 MHz for the model, 142.4 MHz for the chain |
-| `offset_loop_inputs_swapped` | the offset loop senses `outn` and `outp` the wrong way round, so its feedback is positive | `signoff/oshtia.toml` | `spec:offset_loop_gain` | `offset` at tt: loop gain 0.0005, output offset -977 mV |
-| `m1_well_tap_to_vss` | the tap of M1's p-well is tied to `vss` instead of `in` in the layout script | `signoff/rgc_core.toml` | `lvs` | `signoff run signoff/rgc_core.toml --only faults`: passed (LVS of `rgc_input` fails on M1's body) |
+| `la_neutralization_same_side` | the limiting stage's neutralization capacitors go to the same-side outputs and add Miller capacitance | `signoff/oshtia.toml` | `spec:model_bw` | a separate run of `model` at ss_hot: 168.5 MHz for the model, 142.4 MHz for the chain |
+| `offset_loop_inputs_swapped` | the offset loop senses `outn` and `outp` the wrong way round, so its feedback is positive | `signoff/oshtia.toml` | `spec:offset_loop_gain` | a separate run of `offset` at tt: loop gain 0.0005, output offset -977 mV |
+| `m1_well_tap_to_vss` | the tap of M1's p-well is tied to `vss` instead of `in` in the layout script | `signoff/rgc_core.toml` | `lvs` | a separate run of `signoff run signoff/rgc_core.toml --only faults`: passed (LVS of `rgc_input` fails on M1's body) |
 
 In the run named under Results in the [README](../README.md#results), every fault turned
 its item failing (the `faults` check passed 2 of 2 in `signoff/oshtia.toml` and 1 of 1 in
