@@ -16,7 +16,7 @@ namespace eval terminals {
     # source, and its body only where it sits in a well of its own, because an
     # extraction may name the substrate otherwise (VSUBS). A resistor or a MIM
     # gives its two ends. A layout must label the internal nets named here
-    # (README, Devices by their terminals).
+    # (design guide, Devices by their terminals).
     variable signatures {
         rgc_input M1  nfet         {x gate in in}
         rgc_input MB  nfet         {boost sense vss}
