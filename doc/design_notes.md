@@ -328,3 +328,34 @@ stopped with "time does not increase". Near a breakpoint ngspice took steps of a
 which wrdata prints with eight digits as the same time. The model's eye decks now put
 their output on the 50 ps step grid (`.options interp`) and print twelve digits, and
 the eye reader stays strict about times that do not increase.
+
+## Eye transient time
+
+**Eye transient too slow for CI.** With the RGC core extracted, the chain holds about 770
+device instances, and `eye` ran at a 10 ps step ceiling over 512 ns, 52,735 time points a
+run. Ten such runs were 57 % of CI's CPU. Almost every step was set by the ceiling, not
+by ngspice's own truncation-error control, and device evaluation took three quarters of
+the time (matrix load 16.8 s of 23.6 s in a 100 ns trial). A 50 ps ceiling lets the
+step control and the stimulus breakpoints (every 2 ns, 100 ps edges) set the steps, and
+KLU takes about a sixth off the matrix work. The bench is otherwise as it was.
+
+The decks that signoff wrote at 6661a36 were run by ngspice alone, one thread each, four
+at a time with other simulations beside them, CPU time from `time`:
+
+| Corner, ipp | Ceiling, solver | Time points | CPU (s) | errors | height (mV) | swing (mVpp) | DDJ (UI) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 10 uA | 10 ps, Sparse | 52,735 | 421 | 0 | 1794.143 | 961.421 | 0.0218 | 12.341 |
+| tt, 10 uA | 50 ps, KLU | 11,777 | 88 | 0 | 1794.444 | 961.422 | 0.0218 | 12.341 |
+| tt, 500 uA | 10 ps, Sparse | 52,735 | 449 | 0 | 1797.041 | 983.831 | 0.0719 | 12.842 |
+| tt, 500 uA | 50 ps, KLU | 11,777 | 102 | 0 | 1797.355 | 983.338 | 0.0732 | 12.836 |
+| ss_hot, 10 uA | 10 ps, Sparse | 52,735 | 447 | 0 | 2001.685 | 1135.785 | 0.0350 | 11.241 |
+| ss_hot, 10 uA | 50 ps, KLU | 11,777 | 79 | 0 | 2001.993 | 1135.798 | 0.0352 | 11.242 |
+| ss_hot, 500 uA | 10 ps, Sparse | 52,735 | 448 | 0 | 1954.919 | 1155.020 | 0.0831 | 11.733 |
+| ss_hot, 500 uA | 50 ps, KLU | 11,777 | 95 | 0 | 1955.238 | 1153.103 | 0.0830 | 11.725 |
+
+The same bits are decided (no error, same latency), height and swing stay within 0.17 %,
+jitter within 0.0013 UI and power within 0.07 %. The same decks through `signoff sim`
+at tt took 1 min 48 s of wall time for both amplitudes, against 7 min before. A 25 ps
+ceiling (22,016 points, about 135 s) gave figures closer still, and a 100 ps ceiling
+(about 7,000 points, 45 to 57 s) moved the ss_hot jitter by 0.004 UI and its swing by
+0.8 %, too close to the bounds of 0.005 UI and 1 %, so 50 ps was kept.
