@@ -8,7 +8,7 @@ ipd vpd in dc 5u ac 1
 
 * current meter between the board and the receiver pin, for the input impedance
 vrin in pin dc 0
-xdut pin outp outn iref vdd 0 oshtia_rx
+xdut pin outp outn los iref vdd 0 oshtia_rx
 
 .control
 ac dec 40 10k 5g

@@ -1,4 +1,4 @@
-* board around one receiver: photodiode, reference pad, output loads
+* board around one receiver: photodiode, reference pad, output and los loads
 * the supply and the reference current are the bench's own, steady or ramped
 
 * photodiode bias, apart so that photocurrent is not counted as supply power
@@ -14,3 +14,6 @@ rpd vpd in 100meg
 * output loads, 200 fF per side
 cloadp outp 0 200f
 cloadn outn 0 200f
+
+* los pin, a logic input and its board wire
+cloadlos los 0 100f

@@ -9,7 +9,7 @@ iref vdd iref pwl(0 0 10u 50u)
 
 * dc light of a 10 uApp signal's mean, no data
 ipd vpd in pwl(0 0 10u 5u)
-xdut in outp outn iref vdd 0 oshtia_rx
+xdut in outp outn los iref vdd 0 oshtia_rx
 
 .control
 save v(outp) v(outn) v(xdut.xcore.tia_out) v(xdut.corrp) v(xdut.corrn)

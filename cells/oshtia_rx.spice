@@ -5,9 +5,10 @@
 .include s2d.spice
 .include la_stage.spice
 .include offset_loop.spice
+.include los_detector.spice
 
 * every loop open at its break ports, for the stability benches
-.subckt oshtia_core in outp outn iref sense boost gate fb x os_corrp os_corrn corrp corrn vdd vss
+.subckt oshtia_core in outp outn los iref sense boost gate fb x os_corrp os_corrn corrp corrn vdd vss
 
 * bias lines
 xbias iref nbias pbias vdd vss bias
@@ -25,6 +26,9 @@ xla3 c2p c2n outp outn nbias vdd vss la_stage
 * offset loop
 xos outp outn os_corrp os_corrn nbias vdd vss offset_loop
 
+* loss of signal, on the first stage
+xlos c1p c1n los nbias vdd vss los_detector
+
 * estimated wire loads
 cw_in in vss 30f
 cw_x x vss 10f
@@ -39,11 +43,12 @@ cw_outp outp vss 25f
 cw_outn outn vss 25f
 cw_corrp corrp vss 20f
 cw_corrn corrn vss 20f
-cw_nbias nbias vss 60f
+cw_los los vss 20f
+cw_nbias nbias vss 70f
 cw_pbias pbias vss 30f
 .ends oshtia_core
 
 * the receiver: rgc, tia and offset loops closed
-.subckt oshtia_rx in outp outn iref vdd vss
-xcore in outp outn iref in gate gate x x corrp corrn corrp corrn vdd vss oshtia_core
+.subckt oshtia_rx in outp outn los iref vdd vss
+xcore in outp outn los iref in gate gate x x corrp corrn corrp corrn vdd vss oshtia_core
 .ends oshtia_rx

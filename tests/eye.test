@@ -42,7 +42,7 @@ proc write_wave {args} {
     array set option {
         ui 2e-9 start 4e-9 bits 254 latency 3 rise 0.3 fall 0.3 edge 0.05
         one 0.35 zero -0.35 levels {} outp 0.5 outn 0.5 common 0.9
-        vsup {0 1.8} isup {0 5e-3} stop {} extra {} swap 0 order 7 supply 1
+        vsup {0 1.8} isup {0 5e-3} los {0 0} stop {} extra {} swap 0 order 7 supply 1
     }
     foreach {name value} $args {
         set key [string range $name 1 end]
@@ -74,7 +74,7 @@ proc write_wave {args} {
 
     # uneven rows
     set times [concat $option(extra) $option(stop)]
-    foreach {time value} [concat $points $option(vsup) $option(isup)] {
+    foreach {time value} [concat $points $option(vsup) $option(isup) $option(los)] {
         lappend times $time
     }
     set time 0.0
@@ -92,16 +92,17 @@ proc write_wave {args} {
     set difference [pwl_sample $points $times]
     set vsup [pwl_sample $option(vsup) $times]
     set isup [pwl_sample $option(isup) $times]
+    set los [pwl_sample $option(los) $times]
     set channel [file tempfile path .data]
-    puts $channel [expr {$option(supply) ? "time outp outn vsup isup" : "time outp outn"}]
-    foreach time $times d $difference v $vsup i $isup {
+    puts $channel [expr {$option(supply) ? "time outp outn vsup isup los" : "time outp outn"}]
+    foreach time $times d $difference v $vsup i $isup l $los {
         set p [expr {$option(common) + $option(outp) * $d}]
         set n [expr {$option(common) - $option(outn) * $d}]
         if {$option(swap)} {
             lassign [list $n $p] p n
         }
         if {$option(supply)} {
-            puts $channel [format "%s %.9e %.9e %.9e %.9e" $time $p $n $v $i]
+            puts $channel [format "%s %.9e %.9e %.9e %.9e %.9e" $time $p $n $v $i $l]
         } else {
             puts $channel [format "%s %.9e %.9e" $time $p $n]
         }
@@ -302,7 +303,7 @@ test eye-8.2 {empty file} -body {
 
 test eye-8.3 {garbled header} -body {
     join [run_eye [file join $cases bad_header.data]]
-} -match regexp -result {^1 eye: .*bad_header.data: header is 'time v\(outp\) v\(outn\) vsup isup', expected 'time outp outn vsup isup'$}
+} -match regexp -result {^1 eye: .*bad_header.data: header is 'time v\(outp\) v\(outn\) vsup isup los', expected 'time outp outn vsup isup los'$}
 
 test eye-8.4 {header without rows} -body {
     join [run_eye [file join $cases header_only.data]]
@@ -310,7 +311,7 @@ test eye-8.4 {header without rows} -body {
 
 test eye-8.5 {short row} -body {
     join [run_eye [file join $cases short_row.data]]
-} -match regexp -result {^1 eye: .*short_row.data line 4: 5 values expected, found 4$}
+} -match regexp -result {^1 eye: .*short_row.data line 4: 6 values expected, found 4$}
 
 test eye-8.6 {non-number} -body {
     join [run_eye [file join $cases not_number.data]]
@@ -418,6 +419,31 @@ test eye-9.7 {supply columns asked of a file without them} -setup {
     eye::read_wave $path
 } -cleanup {
     file delete $path
-} -returnCodes error -match glob -result {*header is 'time outp outn', expected 'time outp outn vsup isup'}
+} -returnCodes error -match glob -result {*header is 'time outp outn', expected 'time outp outn vsup isup los'}
+
+# loss of signal in the measured period
+
+test eye-10.1 {los low throughout} -body {
+    dict get [eye_of {}] errors
+} -result 0
+
+test eye-10.2 {los asserted inside the measured bits fails} -body {
+    join [lindex [list [run_eye [set path [write_wave -los {
+        0 0 400e-9 0 400.1e-9 1.8 400.5e-9 1.8 400.6e-9 0
+    }]]] [file delete $path]] 0]
+} -match regexp -result {^1 eye: los asserted at 400\.[0-9]+ ns, inside the measured bits$}
+
+test eye-10.3 {los asserted only before the measured bits} -body {
+    set figures [eye_of {-los {0 1.8 200e-9 1.8 200.1e-9 0}}]
+    dict get $figures errors
+} -result 0
+
+test eye-10.4 {los just below half the supply} -body {
+    dict get [eye_of {-vsup {0 1.8} -los {0 0.89}}] errors
+} -result 0
+
+test eye-10.5 {los just above half the supply} -body {
+    join [lindex [list [run_eye [set path [write_wave -los {0 0.91}]]] [file delete $path]] 0]
+} -match regexp -result {^1 eye: los asserted at 258\.000 ns, inside the measured bits$}
 
 cleanupTests

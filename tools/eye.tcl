@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] prbs.tcl]
 
 namespace eval eye {
-    variable columns {time outp outn vsup isup}
+    variable columns {time outp outn vsup isup los}
     variable usage "usage: tclsh eye.tcl ?-ui seconds? ?-start seconds? ?-bits count? FILE"
 }
 
@@ -238,6 +238,15 @@ proc eye::measure {wave ui start bits {order 7} {first ""}} {
         ddj_ui [format %.4f $ddj]]
     if {![dict exists $window vsup]} {
         return $result
+    }
+
+    # An asserted los would squelch the channel, so the eye does not count.
+    if {[dict exists $window los]} {
+        foreach t $times v [dict get $window vsup] l [dict get $window los] {
+            if {$l > $v / 2} {
+                fail [format "los asserted at %.3f ns, inside the measured bits" [expr {$t * 1e9}]]
+            }
+        }
     }
 
     # mean supply power

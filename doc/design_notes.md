@@ -359,3 +359,80 @@ at tt took 1 min 48 s of wall time for both amplitudes, against 7 min before. A 
 ceiling (22,016 points, about 135 s) gave figures closer still, and a 100 ps ceiling
 (about 7,000 points, 45 to 57 s) moved the ss_hot jitter by 0.004 UI and its swing by
 0.8 %, too close to the bounds of 0.005 UI and 1 %, so 50 ps was kept.
+
+## Loss-of-signal detector
+
+`los_detector` senses the first stage's outputs c1p and c1n through a small nfet
+preamp (gain about 4.4) and a full-wave max-detector of two weak-inversion followers
+into filt (450 kOhm and 2 pF, about 1 us of decay, fast attack). A replica of the
+preamp and detector gives fref from a DC fraction of the stage's swing, taken from a
+resistor string fed from nbias. `los` picks the larger of two string levels while it
+is high, so the deassert level sits above the assert level by the ratio of the two
+levels. Figures below are from the schematic (the RGC core extracted in the chain
+deck), at the corner named.
+
+**Comparator trips lost in a DC sweep.** A DC sweep of the held filt read the same
+trip, 0.963 V, up and down, with no hysteresis, and took 118 s at tt: each point fell
+back to gmin stepping (242 times in a sweep), which forgets the latch's state. The
+trips now come from slow transient ramps of the held filt.
+
+**Trips that moved with the ramp.** With the first comparator (cross-coupled loads at
+1.3 times the diodes), the up trip read 25.1, 18.6, 13.4 and 9.6 mV above fref for
+ramps of 1, 2, 5 and 20 us at tt. Part of it was fref dragged by the comparator's
+gate capacitance (fref has only its RC to hold it), so the trip is now read as filt
+minus fref at the crossing; the rest is the comparator's lag near a loop gain of one.
+With the final comparator the up trip reads 0.9915, 0.9849, 0.9814, 0.9793, 0.9779
+and 0.9774 V for ramps of 1, 2, 4, 8, 32 and 128 us (tt), a lag that falls as about
+the ramp's time to the power 0.8. The bench takes ramps of 5 and 20 us and
+extrapolates with that power, within about 0.3 mV of the 128 us figure.
+
+**Hysteresis from the comparator spread over the corners.** The first cut put the
+hysteresis in the comparator (trips of about +-4.5 mV at ss_cold and +-8.8 mV at
+ff_hot). In dB of input it read 0.87 dB at ss_cold (below the 1 dB row) and 6.7 dB at
+ff_hot (above 6), 2.5 dB at tt: the weak-inversion comparator's hysteresis grows with
+temperature while the detector's slope in mV per dB falls (less preamp gain, larger
+nVt). The hysteresis now comes from the replica level, switched by `los` (two taps of
+the string, 24 and 31.7 mV at tt), and the cross-coupled loads sit at 0.9 of the diodes,
+which adds gain and no hysteresis of their own: 2.44 to 2.60 dB at the five corners.
+
+**Mismatch of the first preamp.** Six of the first mismatch samples at tt (preamp pair
+8/0.15 um, tails 5/1 um from nbias, followers 4/0.5 um) gave assert levels from 1.58
+to 4.55 uApp, one below the 2 uApp row. An operating-point check of 16 seeds at tt
+found the replica preamp's output at 145 mV with 32 mV of sigma (5.8 mV at its input
+against a level of 34 mV) and fref minus the dark filt with 10 mV of sigma. The pairs
+are now 8/0.5 um (input capacitance 10.7 to 18.0 fF a side at 250 MHz, tt), the tails
+15/4 um, the string's sink 6/4 um and the followers 8/1 um: 14 mV of sigma at the
+replica's output (3.2 mV at its input) and 7.6 mV for fref minus filt.
+
+**Offset of the block bench with no offset loop.** With the larger pairs, one sample
+in 30 at tt (sample 6) still failed the bench: the mean current at the lower trip was
+positive at the lowest amplitude, 1.5 uApp, because the first stage's own offset,
+with no offset loop in the block bench, put 60 to 85 mV of DC at the preamp outputs,
+which the full-wave detector reads as signal. In the chain the offset loop nulls the
+third stage's output, so the first stage's output keeps only the offsets after it.
+The block bench now has that loop as an ideal integrator (gain 1000, 1 s) onto the
+first stage's inputs; sample 6 then reads 5.17 and 3.53 uApp. The 30 samples at tt then
+give deassert levels of 4.29 to 6.24 uApp (sigma 0.47) and assert levels of 2.90 to
+5.01 uApp (sigma 0.51). The two levels of a sample come from two detectors (one held
+at its upper trip, one at its lower), so a sample's hyst_db (-0.95 to 5.24 dB) is not
+one detector's hysteresis; the hysteresis row runs at the five corners without
+mismatch.
+
+**Threshold spread over the corners.** The replica follows the resistor corner of the
+stage's swing but not the chain's gain, which runs from 7.75 mV per uApp at c1 at
+ff_hot to 26.3 at ss_cold (10.6 dB). The levels' centre runs from 3.1 uApp (ss_cold)
+to 6.8 uApp (ff_hot), and the string is sized so that the worst margins are about
+equal: deassert 7.79 uApp at ff_hot (2.2 dB below 10), assert 2.67 uApp at ss_cold
+(2.5 dB above 2). With the first preamp and string the same spread left 0.2 dB at
+ff_hot (deassert 9.78 uApp).
+
+**Bench time.** The first bench (8 amplitudes, 10 ps step ceiling) took 143 s of CPU
+at tt. At tt a ceiling of 20, 25, 30, 50 and 80 ps gave a deassert level of 5.4402,
+5.4400, 5.4399, 5.4386 and 5.4354 uApp, so the bench runs at 50 ps with 7 amplitudes
+(1.5 to 14 uApp). The chain deck under mismatch gives every device a model card of its
+own (about 600 MB and over a minute of CPU each; 30 samples at once filled the
+machine's 23 GB), while the samples move the converter's gain by about 1.5 % (2727 to
+2801 V/A), so a mismatch sample takes the converter's figures from the nominal chain
+and keeps its mismatch in the stages and detectors of the block decks. One run at tt now takes
+42 s of CPU for the bench's command alone (chain 10 s, ramps 2 s, PRBS7 block 28 s,
+the rest Tcl), 58 s with signoff's own work, on a machine with little else running.
