@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus model stimulus-check check test signoff eye crossings long-eyes layout layout-png plots clean
+.PHONY: all stimulus model stimulus-check check test signoff eye crossings long-eyes los-times los-step los-noise layout layout-png plots clean
 
 all: stimulus model
 
@@ -71,6 +71,25 @@ crossings: all
 # long eyes of the model fitted at every corner, and its sensitivity, outside CI
 long-eyes: all layout
 	tclsh model/long_eyes.tcl build/long_eyes doc/long_eyes.md
+
+# The LOS targets draw the core only when it is missing, because a fresh
+# drawing removes build/layout under the runs of others.
+LAYOUT_GDS := build/layout/rgc_input.gds build/layout/fb_amp.gds
+
+$(LAYOUT_GDS):
+	$(MAKE) layout
+
+# LOS times of the model fitted at every corner, outside CI
+los-times: all $(LAYOUT_GDS)
+	tclsh model/los_times.tcl build/los_model/times doc/los_times.md
+
+# one light step of the transistor LOS detector at tt, outside CI
+los-step: all $(LAYOUT_GDS)
+	tclsh tools/los_block.tcl step build/los_model/step doc/los_step.md
+
+# LOS with seeded noise alone at tt and ff_hot, outside CI
+los-noise: all $(LAYOUT_GDS)
+	tclsh tools/los_block.tcl noise build/los_model/noise doc/los_noise.md
 
 # datasheet plots in doc/ from fresh runs at tt and ss_hot, outside CI
 PLOTS := build/plots

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools terminals.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools deck.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools los.tcl]
 
 namespace eval fit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -31,7 +32,20 @@ namespace eval fit {
     variable parameters {
         rin vin riref ztia ftia qtia ftia_real gconv fref fconv
         gla swing fla rout cout vocm aos fos
+        los_deassert los_assert los_attack los_decay los_floor
     }
+
+    # The decay is timed from filt raised this far above its idle level,
+    # where both followers are off, over the window below.
+    variable filt_lift 0.25
+    variable decay_window {20e-9 120e-9}
+
+    # differential input levels of the detector's DC transfer, about the
+    # envelope levels where it trips
+    variable transfer {0.02 0.06}
+
+    # The envelope is read over the last of three PRBS7 periods of the model.
+    variable envelope_periods 3
 }
 
 proc fit::is_number {text} {
@@ -495,6 +509,19 @@ proc fit::offset_deck {tia output} {
         ".end"] \n]
 }
 
+# Ports of oshtia_rx as cells/oshtia_rx.spice has them, vss on ground, so
+# that the chain deck follows the receiver's port list
+proc fit::receiver_nodes {} {
+    variable root
+    set cells [terminals::load [file join $root cells oshtia_rx.spice]]
+    if {![dict exists $cells oshtia_rx]} {
+        error "cells/oshtia_rx.spice has no oshtia_rx"
+    }
+    return [lmap port [dict get $cells oshtia_rx ports] {
+        expr {$port eq "vss" ? 0 : $port}
+    }]
+}
+
 proc fit::chain_deck {} {
     variable ipd
     variable sweep
@@ -505,7 +532,7 @@ proc fit::chain_deck {} {
         ".include supply.inc" \
         "" \
         "ipd vpd in dc $ipd ac 1" \
-        "xdut in outp outn iref vdd 0 oshtia_rx" \
+        "xdut [receiver_nodes] oshtia_rx" \
         "" \
         ".control" \
         "ac $sweep" \
@@ -515,11 +542,14 @@ proc fit::chain_deck {} {
         ".end"] \n]
 }
 
+# Parameters missing from values keep the model's defaults
 proc fit::card {values} {
     variable parameters
     set words {}
     foreach name $parameters {
-        lappend words "$name=[format %.6g [dict get $values $name]]"
+        if {[dict exists $values $name]} {
+            lappend words "$name=[format %.6g [dict get $values $name]]"
+        }
     }
     return ".model oshtia_fit oshtia_rx [join $words]"
 }
@@ -536,7 +566,7 @@ proc fit::model_deck {vdd temp card} {
         ".include oshtia_fit.inc" \
         "" \
         "ipd vpd in dc $ipd ac 1" \
-        "ndut in outp outn iref vdd 0 oshtia_fit" \
+        "ndut in outp outn los iref vdd 0 oshtia_fit" \
         "" \
         ".control" \
         "ac $sweep" \
@@ -544,6 +574,200 @@ proc fit::model_deck {vdd temp card} {
         "wrdata model.dat chain" \
         ".endc" \
         ".end"] \n]
+}
+
+# los_detector alone, its inputs quiet at the first stage's output level.
+# Two steady differences give the slope of filt and an AC current into filt
+# the node's admittance at 1 MHz. With high, a transient lets filt fall
+# from that level instead.
+proc fit::detector_deck {level {high ""}} {
+    variable decay_window
+    variable transfer
+    set lines [list \
+        "oshtia model fit: los detector's filt node" \
+        ".include ../cells/oshtia_rx.spice" \
+        ".include supply.inc" \
+        "" \
+        "xbias iref nbias pbias vdd 0 bias" \
+        "vinp inp 0 dc $level" \
+        "vinn inn 0 dc $level" \
+        "xlos inp inn los nbias vdd 0 los_detector" \
+        "cw_los los 0 50f" \
+        "ifilt 0 xlos.filt dc 0 ac 1"]
+    if {$high eq ""} {
+        lappend lines \
+            "" \
+            ".control" \
+            "op" \
+            "let filt_idle = v(xlos.filt)" \
+            "echo \"filt_idle = \$&filt_idle\""
+        foreach difference $transfer name {filt_low filt_high} {
+            lappend lines \
+                "alter vinp dc = [format %.6g [expr {$level + $difference / 2}]]" \
+                "alter vinn dc = [format %.6g [expr {$level - $difference / 2}]]" \
+                "op" \
+                "let $name = v(xlos.filt)" \
+                "echo \"$name = \$&$name\""
+        }
+        lappend lines \
+            "alter vinp dc = $level" \
+            "alter vinn dc = $level" \
+            "ac lin 1 1meg 1meg" \
+            "let admittance = 1 / v(xlos.filt)" \
+            "let filt_g = real(admittance)" \
+            "let filt_c = imag(admittance) / (2 * pi * 1e6)" \
+            "echo \"filt_g = \$&filt_g\"" \
+            "echo \"filt_c = \$&filt_c\"" \
+            ".endc" \
+            ".end"
+    } else {
+        lassign $decay_window early late
+        lappend lines \
+            ".ic v(xlos.filt)=[format %.6g $high]" \
+            "" \
+            ".control" \
+            "tran 1n [format %.6g [expr {$late + 10e-9}]]" \
+            "meas tran filt_early find v(xlos.filt) at=[format %.6g $early]" \
+            "meas tran filt_late find v(xlos.filt) at=[format %.6g $late]" \
+            "echo \"filt_early = \$&filt_early\"" \
+            "echo \"filt_late = \$&filt_late\"" \
+            ".endc" \
+            ".end"
+    }
+    return [join $lines \n]
+}
+
+# Time constants of the envelope from filt: the decay is R C of the free
+# fall, the attack C over the followers' conductance at the idle level
+# (the node's conductance less 1 / R).
+proc fit::los_times {conductance capacitance early late} {
+    variable decay_window
+    foreach {name value} [list conductance $conductance capacitance $capacitance \
+            "early level" $early "late level" $late] {
+        if {![is_number $value] || $value <= 0} {
+            error "filt: $name must be a positive number, not '$value'"
+        }
+    }
+    if {$late >= $early} {
+        error "filt does not fall: [format %.4g $early] V, then [format %.4g $late] V"
+    }
+    lassign $decay_window t0 t1
+    set decay [expr {($t1 - $t0) / log(double($early) / $late)}]
+    set follower [expr {$conductance - $capacitance / $decay}]
+    if {$follower <= 0} {
+        error "filt: the followers' conductance is not positive\
+            ([format %.4g $conductance] S against 1 / R of [format %.4g [expr {$capacitance / $decay}]] S)"
+    }
+    return [dict create los_decay $decay los_attack [expr {$capacitance / $follower}]]
+}
+
+# Idle level of filt in envelope volts: over the slope of filt against a
+# steady difference at the detector's inputs, which the envelope follows
+proc fit::los_floor {idle low high} {
+    variable transfer
+    foreach {name value} [list idle $idle low $low high $high] {
+        if {![is_number $value]} {
+            error "filt: the $name level must be a number, not '$value'"
+        }
+    }
+    lassign $transfer first second
+    set slope [expr {double($high - $low) / ($second - $first)}]
+    if {$slope <= 0 || $idle <= 0} {
+        error "filt: idle at [format %.4g $idle] V with a slope of [format %.4g $slope]"
+    }
+    return [dict create los_floor [expr {$idle / $slope}]]
+}
+
+# The model alone with a PRBS7 of ipp through the board's photodiode; its
+# envelope node goes to envelope_NAME.dat
+proc fit::envelope_deck {vdd temp ipp name stop} {
+    return [join [list \
+        "oshtia model fit: envelope of the fitted model" \
+        ".param vdd=$vdd ipp=[format %.6g $ipp]" \
+        ".temp $temp" \
+        ".include board.inc" \
+        ".include supply.inc" \
+        ".include oshtia_fit.inc" \
+        ".include envelope_pattern.inc" \
+        "" \
+        "xpattern bits 0 prbs7_pattern" \
+        "gpd vpd in bits 0 {ipp}" \
+        "ndut in outp outn los iref vdd 0 oshtia_fit" \
+        "cw_los los 0 50f" \
+        ".options interp" \
+        "" \
+        ".control" \
+        "save v(ndut#envelope)" \
+        "tran 0.1n [format %.6g $stop]" \
+        "let envelope = v(ndut#envelope)" \
+        "wrdata envelope_$name.dat envelope" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Mean envelope over the last PRBS7 period of a run
+proc fit::envelope_level {path} {
+    set wave [los::read_wave $path]
+    set period [expr {[prbs::period 7] * $prbs::ui}]
+    set stop [lindex $wave end-1]
+    if {$stop - $period < [lindex $wave 0]} {
+        error "$path: shorter than a PRBS7 period"
+    }
+    return [lindex [los::means $wave [list [list [expr {$stop - $period}] $stop]]] 0]
+}
+
+# Comparator levels: the envelope at the amplitudes where the transistor
+# detector deasserts and asserts
+proc fit::los_levels {deassert assert} {
+    foreach {name value} [list deassert $deassert assert $assert] {
+        if {![is_number $value] || $value <= 0} {
+            error "envelope at the $name level must be a positive number, not '$value'"
+        }
+    }
+    if {$deassert <= $assert} {
+        error "envelope at deassert [format %.4g $deassert] V is not above\
+            that at assert [format %.4g $assert] V"
+    }
+    return [dict create los_deassert $deassert los_assert $assert]
+}
+
+# LOS parameters at this corner: the thresholds of tools/los.tcl, the
+# detector's filt node, and the model's own envelope at both thresholds
+proc fit::los_fit {dir header cells netlist values} {
+    variable filt_lift
+    variable envelope_periods
+    set folder [file join $dir los]
+    file mkdir $folder
+    set thresholds [los::measure $folder $header $netlist]
+
+    set level [dict get $values vocm]
+    set log [simulate $dir detector [deck::compose [detector_deck $level] $header $cells]]
+    set filt [figures $log {filt_idle filt_low filt_high filt_g filt_c}]
+    set high [expr {[dict get $filt filt_idle] + $filt_lift}]
+    set log [simulate $dir detector_decay [deck::compose [detector_deck $level $high] $header $cells]]
+    set fall [figures $log {filt_early filt_late}]
+    set times [los_times [dict get $filt filt_g] [dict get $filt filt_c] \
+        [dict get $fall filt_early] [dict get $fall filt_late]]
+    set times [dict merge $times [los_floor [dict get $filt filt_idle] \
+        [dict get $filt filt_low] [dict get $filt filt_high]]]
+
+    # The model's envelope, with the new time constants in its card. Its
+    # comparator levels do not move the envelope, so any will do here.
+    set values [dict merge $values $times [dict create los_deassert 1 los_assert 0.5]]
+    write [file join $dir oshtia_fit.inc] [card $values]
+    set bits [expr {$envelope_periods * [prbs::period 7]}]
+    prbs::write_include [file join $dir envelope_pattern.inc] 7 $bits
+    set stop [expr {$prbs::start + $bits * $prbs::ui}]
+    set envelopes {}
+    foreach name {deassert assert} {
+        set ipp [expr {[dict get $thresholds ${name}_uapp] * 1e-6}]
+        simulate $dir envelope_$name [deck::compose [envelope_deck $::env(SIGNOFF_VDD) \
+            $::env(SIGNOFF_TEMP) $ipp $name [format %.6g $stop]] $header $cells \
+            {oshtia_fit.inc envelope_pattern.inc}] [list $name]
+        dict set envelopes $name [envelope_level [file join $dir envelope_$name.dat]]
+    }
+    set levels [los_levels [dict get $envelopes deassert] [dict get $envelopes assert]]
+    return [list [dict merge $times $levels] [dict merge $thresholds $filt]]
 }
 
 # Parameters from the three block benches
@@ -663,6 +887,17 @@ proc fit::main {} {
     puts [format "model_bw_mhz = %.4g" [expr {$model_bw / 1e6}]]
     puts [format "chain_bw_mhz = %.4g" [expr {$chain_bw / 1e6}]]
     puts [format "bw_error_pct = %.3f" [error_pct $model_bw $chain_bw]]
+
+    # Loss of signal comes last, because its parameters leave the small-signal
+    # figures above as they are.
+    lassign [los_fit $dir $header $cells $::env(SIGNOFF_NETLIST) $values] los detector
+    write [file join $dir oshtia_fit.inc] [card [dict merge $values $los]]
+    dict for {name value} $los {
+        puts [format "%s = %.6g" $name $value]
+    }
+    foreach name {deassert_uapp assert_uapp filt_idle filt_c} {
+        puts [format "los_%s = %.6g" $name [dict get $detector $name]]
+    }
 }
 
 if {[info exists ::argv0]

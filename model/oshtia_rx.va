@@ -1,11 +1,11 @@
-// oshtia_rx: small-signal and limiting model of one receiver channel, fitted by model/fit.tcl
+// oshtia_rx: small-signal, limiting and loss-of-signal model of one receiver channel, fitted by model/fit.tcl
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module oshtia_rx(in, outp, outn, iref, vdd, vss);
-    inout in, outp, outn, iref, vdd, vss;
-    electrical in, outp, outn, iref, vdd, vss;
+module oshtia_rx(in, outp, outn, los, iref, vdd, vss);
+    inout in, outp, outn, los, iref, vdd, vss;
+    electrical in, outp, outn, los, iref, vdd, vss;
 
     // Internal signals are volts against ground. The converter and the
     // limiting stages carry the differential signal only.
@@ -13,6 +13,7 @@ module oshtia_rx(in, outp, outn, iref, vdd, vss);
     electrical ref, conv;
     electrical stage1, stage2;
     electrical correction;
+    electrical envelope, lost;
     branch (tseries, tia) tcoil;
 
     // input
@@ -45,11 +46,27 @@ module oshtia_rx(in, outp, outn, iref, vdd, vss);
     parameter real aos = 4.718 from (0:inf);
     parameter real fos = 100.4 from (0:inf);
 
+    // loss of signal, envelope levels in volts of stage 1
+    parameter real los_deassert = 32.25e-3 from (0:inf);
+    parameter real los_assert = 23.85e-3 from (0:inf);
+    parameter real los_attack = 43.93e-9 from (0:inf);
+    parameter real los_decay = 0.9520e-6 from (0:inf);
+    parameter real los_floor = 0.5223 from (0:inf);
+    parameter real los_comparator = 10e-9 from (0:inf);
+    parameter real los_rout = 1e3 from (0:inf);
+
     // Poles are written as a 1 kOhm resistor into a capacitor.
     localparam real rpole = 1e3;
     localparam real ctia = 1e-12;
 
+    // Rounding width of the rectifier, and the loop gain of the
+    // comparator's positive feedback at its hysteresis.
+    localparam real rectifier_width = 1e-3;
+    localparam real feedback = 50.0;
+
     real ltia, rtia, isignal, limited;
+    real rectified, width, charge;
+    real fold, centre, half, hysteresis, slope;
 
     analog begin
         // series RLC of the tia poles, ftia and qtia on a 1 pF capacitor
@@ -93,5 +110,36 @@ module oshtia_rx(in, outp, outn, iref, vdd, vss);
         // offset loop, a lossy RC integrator of the output difference
         I(correction) <+ (V(correction) - aos * V(outp, outn)) / rpole;
         I(correction) <+ ddt(V(correction)) / (`M_TWO_PI * fos * rpole);
+
+        // rectifier, a rounded |stage1|
+        rectified = sqrt(V(stage1) * V(stage1) + rectifier_width * rectifier_width)
+            - rectifier_width;
+
+        // Envelope E, as the detector's filt: a follower charges it with a
+        // current exponential in (rectified - E) / width, and R discharges it
+        // towards -los_floor, so that it rests at 0 with no signal. filt
+        // decays to vss from an idle level far above its signal, and
+        // los_floor is that level in envelope volts. The width gives the
+        // small-signal attack los_attack.
+        width = los_floor * los_attack / max(los_decay - los_attack, 1e-3 * los_decay);
+        charge = los_floor * limexp((rectified - V(envelope)) / width);
+        I(envelope) <+ (V(envelope) + los_floor - charge) / rpole;
+        I(envelope) <+ ddt(V(envelope)) * los_decay / rpole;
+
+        // Comparator with hysteresis, lost = +1 while the signal is lost.
+        // The state y = tanh(slope * (centre - envelope + hysteresis * y))
+        // loses its upper branch at centre + half and its lower one at
+        // centre - half, where half is hysteresis times the fold factor.
+        fold = sqrt(1.0 - 1.0 / feedback);
+        centre = (los_deassert + los_assert) / 2;
+        half = max((los_deassert - los_assert) / 2, 1e-6);
+        hysteresis = half / (fold - 0.5 * ln((1.0 + fold) / (1.0 - fold)) / feedback);
+        slope = feedback / hysteresis;
+        I(lost) <+ (V(lost) - tanh(slope * (centre - V(envelope) + hysteresis * V(lost)))) / rpole;
+        I(lost) <+ ddt(V(lost)) * los_comparator / rpole;
+
+        // los pin, pulled to vdd while lost and to vss otherwise
+        I(vdd, los) <+ V(vdd, los) * (1 + V(lost)) / (2 * los_rout);
+        I(los, vss) <+ V(los, vss) * (1 - V(lost)) / (2 * los_rout);
     end
 endmodule

@@ -1,0 +1,3 @@
+* ff_hot
+.temp 125
+.param vdd=high

@@ -88,6 +88,9 @@ benches and how they find devices by their terminals, the model and the planted 
 | `make layout` | draws `rgc_input` and `fb_amp` into `build/layout/` with Magic; `make check` runs it before the sign-off |
 | `make model` | compiles `model/oshtia_rx.va` with OpenVAF into `build/model/oshtia_rx.osdi`; `make all` and `make check` run it |
 | `make long-eyes` | fits the model at the five corners, runs its long PRBS7 and PRBS15 eyes and the BER 1e-12 sensitivity, outside CI, and writes `doc/long_eyes.md` |
+| `make los-times` | fits the model at the five corners and runs its LOS assert and deassert times through dark, 10 uApp, dark, 500 uApp and dark, outside CI, and writes `doc/los_times.md` |
+| `make los-step` | runs one light step (dark, 10 uApp, dark) of the transistor LOS detector on the first limiting stage at tt, outside CI, and writes `doc/los_step.md` |
+| `make los-noise` | runs the LOS detector with seeded noise alone at tt and ff_hot, outside CI, and writes `doc/los_noise.md` |
 | `make layout-png` | rewrites `doc/rgc_core_layout.png` from the drawn core through KLayout (`$PYTHON_EXE`), outside CI |
 | `make plots` | runs `ac` at tt and ss_hot, `noise`, `eye` and `mb_sweep` at tt into `build/plots/`, and rewrites the datasheet plots `doc/plot_*.png` from them with `tools/plots.py` (`$PYTHON_EXE`, matplotlib installed from PyPI into `build/python/` on the first run), outside CI. `build/plots/made.txt` names the commit and date of the plots. |
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |

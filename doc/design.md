@@ -228,12 +228,13 @@ the extracted netlists into that text, so no include has to be followed.
 ## Model
 
 `model/oshtia_rx.va` is a Verilog-A model of one channel with the ports of `oshtia_rx`
-(`in outp outn iref vdd vss`), so that a netlist can hold either. It is compiled by OpenVAF
+(`in outp outn los iref vdd vss`), so that a netlist can hold either. It is compiled by OpenVAF
 (`make model`) and loaded through `[spice] osdi` in `signoff/oshtia.toml`. An instance is
-`ndut in outp outn iref vdd 0 NAME` with a card `.model NAME oshtia_rx ...`, and every
+`ndut in outp outn los iref vdd 0 NAME` with a card `.model NAME oshtia_rx ...`, and every
 parameter left out takes its value from the tt fit. Only continuous-time terms are used,
 because OpenVAF compiles `cross`, `timer`, `transition`, `idtmod` and `absdelay` but gives
-wrong results with them. The model is noiseless and draws no supply current.
+wrong results with them. The model is noiseless, and the only supply current it draws is
+what `los` drives into its load.
 
 | Part | Model | Parameters | Fitted from |
 |---|---|---|---|
@@ -243,6 +244,7 @@ wrong results with them. The model is noiseless and draws no supply current.
 | Stages 1 and 2 | `swing * tanh(gla * x / swing)`, then one pole | `gla`, `swing`, `fla` | middle stage at 1 MHz and 400 MHz, DC sweep of the output stage |
 | Stage 3 | the same limiter, each pin driven through `rout` around `vocm`, with `cout` on the pin | `rout`, `cout`, `vocm` | test current into the output stage, its pole at 400 MHz less the 200 fF board load |
 | Offset loop | a lossy RC integrator of `outp - outn`, subtracted at the converter | `aos`, `fos` | converter output over the loop input, at 1 mHz and its -3 dB frequency |
+| Loss of signal | a rounded full-wave rectifier of stage 1 into an envelope with an exponential attack and an RC decay, a tanh comparator with hysteresis, and `los` pulled to `vdd` or `vss` through `los_rout` | `los_deassert`, `los_assert`, `los_attack`, `los_decay`, `los_floor` | the `los` bench's levels, mapped onto the model's own envelope; `filt` of `los_detector` alone |
 
 The `model` bench (`model/fit.tcl`) fits the model at the corner it runs at. It builds three
 block benches on the sign-off cells, so the RGC core is extracted there as in the chain:
@@ -276,13 +278,43 @@ with the RGC core extracted:
 | ff_cold | 490.7 | 486.7 | 0.83 | 652.1 | 658.2 |
 | ff_hot | 360.2 | 354.9 | 1.51 | 589.5 | 593.7 |
 
+The LOS part is fitted last, because it leaves the figures above as they are. Its
+envelope stands for the detector's `filt` node, in volts of stage 1's differential output.
+A follower charges it with a current exponential in the rectified level less the envelope,
+and R discharges it towards `-los_floor`, so it rests at zero with no signal. `filt` decays
+to `vss` from an idle level far above its signal swing, so an envelope that decayed to zero
+would make the assert times several times too long. The comparator is a state y with
+ddt(tau y) + y = tanh(k (centre - envelope + h y)), whose two folds are placed at
+`los_deassert` and `los_assert` (k h = 50). Its time constant tau (`los_comparator`, 10 ns)
+and the pin's resistance (`los_rout`, 1 kOhm) are not fitted. At each corner:
+
+- `tools/los.tcl` (`los::measure`) gives the amplitudes at which the transistor detector
+  deasserts and asserts.
+- `los_detector` alone, its inputs quiet at the stage output level `vocm`, gives the
+  idle level of `filt` and its admittance at 1 MHz. A steady difference of 20 and 60 mV at
+  its inputs gives the slope of `filt`, and `los_floor` is the idle level over that slope. A
+  second run lets `filt` fall freely from 0.25 V above idle, where both followers are off,
+  and R C (`los_decay`) comes from the fall between 20 and 120 ns. `los_attack` is the
+  node's capacitance over the followers' conductance at idle (the node's conductance less
+  1/R).
+- The model itself then runs three PRBS7 periods through the photodiode at each of the two
+  amplitudes, and the mean envelope over the last period gives `los_deassert` and
+  `los_assert`.
+
+The bench prints the fitted parameters and the amplitudes (`los_deassert_uapp`,
+`los_assert_uapp`). `make los-times` records the LOS times that the fitted model gives
+under "LOS times of the model", `make los-step` one light step of the transistor detector
+under "LOS step of the transistor detector", and `make los-noise` the seeded-noise run
+under "LOS with noise alone".
+
 The locked row `model_bandwidth` holds `bw_error_pct` to 10 %. The project row `model_bw`
 holds the model's own bandwidth to at least 300 MHz, so that a circuit fault that the fit
 takes into the model still shows. It is taken from `in` to the outputs, so it sits below the
 specification's `bandwidth` row at the converter output: at ss_hot the transistor chain
 reads 341 MHz there against 374 MHz at the converter, because the last stage's 1.05 kOhm
 output resistance and the 200 fF load add a pole near 500 MHz. One `model` run takes about
-22 s here.
+65 s of CPU at tt here, 40 s of it in the LOS part, most of that in the block transient of
+`tools/los.tcl`.
 
 ### Long eyes and sensitivity
 
