@@ -1,22 +1,23 @@
 # LOS command bench: the thresholds of los_detector found quasi-statically.
-# The chain at the bench's corner gives the converter's output level, gain and
-# output resistance; a block transient drives the first limiting stage with a
-# PRBS7 whose amplitude steps every pattern period, while the detectors' filt
-# nodes are held at the comparator's trips, and the mean current of each holding
-# source says whether that amplitude would carry filt past the trip (positive:
-# the followers push more than filt's resistor takes, so filt would rise).
-# The trips come first, from slow ramps of the held filt with no signal, as
-# levels of filt where los crosses half the supply; trip_up_mv and trip_down_mv
-# give them against fref at the operating point, where los is high. los_ua is
-# the supply current of one detector over the settling bits (1.5 uApp, filt held
-# at its upper trip). In a mismatch sample the converter's figures come from the
-# nominal chain (los::nominal).
+# The chain at the bench's corner gives the TIA output's level, gain and
+# output resistance; a block transient drives the converter, the limiting
+# stages and the offset loop from a PRBS7 whose amplitude steps every pattern
+# period, while the detectors' filt nodes are held at the comparator's trips,
+# and the mean current of each holding source says whether that amplitude
+# would carry filt past the trip (positive: the followers push more than
+# filt's resistor takes, so filt would rise). The trips come first, from slow
+# ramps of the held filt with no signal, as levels of filt where los crosses
+# half the supply; trip_up_mv and trip_down_mv give them against fref at the
+# operating point, where los is high. los_ua is the supply current of one
+# detector over the settling bits (1.5 uApp, filt held at its upper trip). In
+# a mismatch sample the chain's figures come from the nominal chain
+# (los::nominal).
 #
 # From model/fit.tcl: source tools/los.tcl, then
 #   los::measure DIR HEADER NETLIST ?VDD? -> dict of the figures (los::figures)
 #   los::comparator DIR HEADER NETLIST LEVEL VDD -> the trips alone, by detector
 # DIR is the run folder, HEADER and NETLIST the paths of $SIGNOFF_HEADER and
-# $SIGNOFF_NETLIST, LEVEL the first stage's input level in volts.
+# $SIGNOFF_NETLIST, LEVEL the TIA output level in volts.
 
 source [file join [file dirname [file normalize [info script]]] terminals.tcl]
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
@@ -26,7 +27,7 @@ namespace eval los {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # mean photocurrent of the chain's operating point, and the frequency of the
-    # converter's gain and output resistance (that of benches/ac.sp)
+    # gains and output resistances (that of benches/ac.sp)
     variable ipd 5e-6
     variable frequency 50e6
 
@@ -50,7 +51,8 @@ namespace eval los {
     # figures printed by the bench, in order
     variable figures {
         deassert_uapp assert_uapp hyst_db trip_up_mv trip_down_mv
-        c1_mvppd_per_uapp conv_gain_v_per_a conv_cm_v conv_rout_ohm los_ua
+        c1_mvppd_per_uapp tia_gain_v_per_a tia_level_v tia_rout_ohm
+        conv_gain_v_per_a conv_cm_v conv_rout_ohm los_ua
     }
 }
 
@@ -330,8 +332,9 @@ proc los::stop_time {} {
     return [lindex [windows [llength $levels]] end 1]
 }
 
-# The chain at the mean photocurrent: converter output level, gain from the
-# input current and output resistance a side
+# The chain at the mean photocurrent: the TIA output's level, gain from the
+# input current and output resistance, and the same of the converter's outputs
+# (differential, a side)
 proc los::chain_deck {} {
     variable ipd
     variable frequency
@@ -352,17 +355,27 @@ proc los::chain_deck {} {
         "" \
         "ipd vpd in dc $ipd ac 1" \
         "xdut $nodes oshtia_rx" \
-        "* test current into the converter's outputs, differential" \
+        "* test currents into the TIA output and the converter's outputs" \
+        "itia 0 xdut.xcore.tia_out dc 0 ac 0" \
         "itest xdut.xcore.c0n xdut.xcore.c0p dc 0 ac 0" \
         "" \
         ".control" \
         "op" \
+        "let tia_level = v(xdut.xcore.tia_out)" \
+        "echo \"tia_level_v = \$&tia_level\"" \
         "let conv_cm = (v(xdut.xcore.c0p) + v(xdut.xcore.c0n)) / 2" \
         "echo \"conv_cm_v = \$&conv_cm\"" \
         "ac lin 1 $frequency $frequency" \
+        "let tia_gain = mag(v(xdut.xcore.tia_out))" \
+        "echo \"tia_gain_v_per_a = \$&tia_gain\"" \
         "let conv_gain = mag(v(xdut.xcore.c0p) - v(xdut.xcore.c0n))" \
         "echo \"conv_gain_v_per_a = \$&conv_gain\"" \
         "alter @ipd\[acmag\] = 0" \
+        "alter @itia\[acmag\] = 1" \
+        "ac lin 1 $frequency $frequency" \
+        "let tia_rout = real(v(xdut.xcore.tia_out))" \
+        "echo \"tia_rout_ohm = \$&tia_rout\"" \
+        "alter @itia\[acmag\] = 0" \
         "alter @itest\[acmag\] = 1" \
         "ac lin 1 $frequency $frequency" \
         "let conv_rout = real(v(xdut.xcore.c0p) - v(xdut.xcore.c0n)) / 2" \
@@ -371,10 +384,10 @@ proc los::chain_deck {} {
         ".end"] \n]
 }
 
-# The first stage driven through the converter's output resistance, loaded by
-# the second (itself loaded by the third and 200 fF a side) and by two
-# detectors, xupper and xlower, each with its filt held by a level (vhold) on a
-# ramp (vramp). With holds empty, the drive is off and each held filt ramps
+# The chain after the TIA: a source at the TIA output's level behind its output
+# resistance drives the converter, the three stages with 200 fF a side and
+# the offset loop, and two detectors, xupper and xlower, sit on the first
+# stage, each with its filt held by a level (vhold) on a ramp (vramp). With holds empty, the drive is off and each held filt ramps
 # from fref - span to fref + span and back, first in ramp_time each way and
 # then in ramp_ratio times that, for the comparator's trips. With holds
 # {upper lower} (volts), the filts are held there and the PRBS7 of
@@ -409,20 +422,15 @@ proc los::block_deck {vdd level rout {holds {}}} {
         "" \
         "xbias iref nbias pbias vdd 0 bias" \
         "" \
-        "* differential drive, pattern in volts peak-to-peak differential" \
+        "* TIA output: the pattern in volts on its level, behind its resistance" \
         [expr {$ramp ? "vpattern pattern 0 dc 0" : ".include los_drive.inc"}] \
-        "vcommon common 0 dc [format %.6g $level]" \
-        "bsp sp 0 v = v(common) + 0.5 * (v(pattern) + v(correction))" \
-        "bsn sn 0 v = v(common) - 0.5 * (v(pattern) + v(correction))" \
-        "* the offset loop of the chain: it nulls the third stage's output at DC," \
-        "* so the first stage's output keeps only the offsets of the stages after" \
-        "* it; 1 s here, so that it holds still through the runs" \
-        "eloop loop 0 outn outp 1000" \
-        "rloop loop correction 1e9" \
-        "cloop correction 0 1e-9" \
-        "rsp sp c0p [format %.6g $rout]" \
-        "rsn sn c0n [format %.6g $rout]" \
+        "vlevel source pattern dc [format %.6g $level]" \
+        "rsource source tia_out [format %.6g $rout]" \
+        "cw_tia tia_out 0 20f" \
         "" \
+        "xs2d tia_out c0p c0n corrp corrn nbias vdd 0 s2d" \
+        "xos outp outn corrp corrn nbias vdd 0 offset_loop" \
+        "cw_corrp corrp 0 20f" "cw_corrn corrn 0 20f" \
         "xla1 c0p c0n c1p c1n nbias vdd 0 la_stage" \
         "xla2 c1p c1n c2p c2n nbias vdd 0 la_stage" \
         "xla3 c2p c2n outp outn nbias vdd 0 la_stage" \
@@ -613,25 +621,27 @@ proc los::measure {dir header netlist {vdd ""}} {
     set cells ".include $netlist"
 
     set log [simulate $dir los_chain [deck::compose [chain_deck] [nominal $dir $header] $cells]]
-    set chain [values $log {conv_cm_v conv_gain_v_per_a conv_rout_ohm}]
+    set chain [values $log {
+        tia_level_v tia_gain_v_per_a tia_rout_ohm conv_cm_v conv_gain_v_per_a conv_rout_ohm
+    }]
     dict with chain {}
-    if {$conv_gain_v_per_a <= 0 || $conv_rout_ohm <= 0} {
-        error "converter gain $conv_gain_v_per_a V/A and output resistance $conv_rout_ohm ohm"
+    if {$tia_gain_v_per_a <= 0 || $tia_rout_ohm <= 0} {
+        error "TIA gain $tia_gain_v_per_a V/A and output resistance $tia_rout_ohm ohm"
     }
 
     set log [simulate $dir los_trips [deck::compose \
-        [block_deck $vdd $conv_cm_v $conv_rout_ohm] $header $cells]]
+        [block_deck $vdd $tia_level_v $tia_rout_ohm] $header $cells]]
     set trips [trips $log]
     set upper [dict get $trips upper]
     set lower [dict get $trips lower]
     set holds [list [dict get $upper up] [dict get $lower down]]
 
-    write [file join $dir los_drive.inc] [drive vpattern pattern $conv_gain_v_per_a]
+    write [file join $dir los_drive.inc] [drive vpattern pattern $tia_gain_v_per_a]
     foreach name {los_hold.dat los_c1.dat} {
         file delete [file join $dir $name]
     }
     set log [simulate $dir los_block [deck::compose \
-        [block_deck $vdd $conv_cm_v $conv_rout_ohm $holds] $header $cells los_drive.inc]]
+        [block_deck $vdd $tia_level_v $tia_rout_ohm $holds] $header $cells los_drive.inc]]
     set block [values $log {supply mark_upper mark_lower}]
     # the same devices in both decks, so the same mismatch draws; the held
     # filts move the mark by microvolts through the supply and nbias, a sample
@@ -668,6 +678,9 @@ proc los::measure {dir header netlist {vdd ""}} {
     dict set result assert_uapp $assert
     dict set result hyst_db [hysteresis $deassert $assert]
     dict set result c1_mvppd_per_uapp [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
+    dict set result tia_gain_v_per_a $tia_gain_v_per_a
+    dict set result tia_level_v $tia_level_v
+    dict set result tia_rout_ohm $tia_rout_ohm
     dict set result conv_gain_v_per_a $conv_gain_v_per_a
     dict set result conv_cm_v $conv_cm_v
     dict set result conv_rout_ohm $conv_rout_ohm

@@ -410,13 +410,18 @@ positive at the lowest amplitude, 1.5 uApp, because the first stage's own offset
 with no offset loop in the block bench, put 60 to 85 mV of DC at the preamp outputs,
 which the full-wave detector reads as signal. In the chain the offset loop nulls the
 third stage's output, so the first stage's output keeps only the offsets after it.
-The block bench now has that loop as an ideal integrator (gain 1000, 1 s) onto the
-first stage's inputs; sample 6 then reads 5.17 and 3.53 uApp. The 30 samples at tt then
-give deassert levels of 4.29 to 6.24 uApp (sigma 0.47) and assert levels of 2.90 to
-5.01 uApp (sigma 0.51). The two levels of a sample come from two detectors (one held
-at its upper trip, one at its lower), so a sample's hyst_db (-0.95 to 5.24 dB) is not
-one detector's hysteresis; the hysteresis row runs at the five corners without
-mismatch.
+An ideal integrator onto the first stage's inputs took that loop's place for a while
+(sample 6 then read 5.17 and 3.53 uApp), but an ideal amplifier may not stand in for
+one of our blocks. The block bench now starts at the TIA output: a source at the TIA
+output's level, behind its output resistance (5 Ohm at tt), drives the real converter,
+the three stages with 200 fF a side and the real offset loop, with the detectors on the
+first stage, so only the TIA is left out. With this bench (`signoff sim
+signoff/oshtia.toml los --corner tt --samples 30`), the 30 samples at tt give deassert
+levels of 4.07 to 6.08 uApp (sigma 0.46) and assert levels of 2.55 to 5.09 uApp (sigma
+0.61), and the five corners read within 0.07 uApp of the bench with the integrator.
+The two levels of a sample come from two detectors (one held at its upper trip, one at
+its lower), so a sample's hyst_db (-1.2 to 6.6 dB) is not one detector's hysteresis,
+and the hysteresis row runs at the five corners without mismatch.
 
 **Threshold spread over the corners.** The replica follows the resistor corner of the
 stage's swing but not the chain's gain, which runs from 7.75 mV per uApp at c1 at
@@ -432,7 +437,8 @@ at tt. At tt a ceiling of 20, 25, 30, 50 and 80 ps gave a deassert level of 5.44
 (1.5 to 14 uApp). The chain deck under mismatch gives every device a model card of its
 own (about 600 MB and over a minute of CPU each; 30 samples at once filled the
 machine's 23 GB), while the samples move the converter's gain by about 1.5 % (2727 to
-2801 V/A), so a mismatch sample takes the converter's figures from the nominal chain
-and keeps its mismatch in the stages and detectors of the block decks. One run at tt now takes
-42 s of CPU for the bench's command alone (chain 10 s, ramps 2 s, PRBS7 block 28 s,
-the rest Tcl), 58 s with signoff's own work, on a machine with little else running.
+2801 V/A), so a mismatch sample takes the TIA's figures from the nominal chain and
+keeps its mismatch in the converter, the stages, the offset loop and the detectors of
+the block decks. With the converter and the offset loop in the block deck, one run at
+tt takes 76 s of CPU through `signoff sim` (58 s before), on a machine with little else
+running.
