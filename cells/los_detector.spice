@@ -1,10 +1,4 @@
-* los_detector: loss-of-signal detector on the first limiting stage's outputs
-* A preamp and a full-wave max-detector (weak-inversion followers into an RC of
-* about 1 us, fast attack, slow decay) give filt; the same preamp and detector,
-* driven by a DC fraction of the stage's own swing from a resistor string, give
-* the reference fref. A comparator and two inverters give los, high while the
-* signal is lost (filt below fref). los picks the larger of two string levels
-* while it is high, which gives the hysteresis.
+* los_detector: loss of signal on the first limiting stage, los high while lost
 .subckt los_detector inp inn los nbias vdd vss
 
 * signal preamp, gain about 4.4, so that the offsets of the detector and the
