@@ -27,6 +27,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
+	@mkdir -p build
 	rm -rf build/layout
 	$(MAGIC) layout/rgc_core.tcl > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
 	@for cell in rgc_input fb_amp; do \
@@ -65,7 +66,7 @@ eye: all
 	signoff sim signoff/oshtia.toml eye --corner tt --at ipp=10e-6,500e-6
 
 # every block's short benches at the crossings of the specified ranges, outside CI
-crossings: all
+crossings: all $(LAYOUT_GDS)
 	tclsh tools/crossings.tcl build/crossings doc/crossings.md
 
 # long eyes of the model fitted at every corner, and its sensitivity, outside CI
