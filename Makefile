@@ -34,6 +34,13 @@ layout:
 	  test -s build/layout/$$cell.gds || { echo "layout: no $$cell.gds"; tail -n 20 build/layout.log; exit 1; }; \
 	done
 
+# Targets outside CI draw the core only when it is missing, because a fresh
+# drawing removes build/layout under the runs of others.
+LAYOUT_GDS := build/layout/rgc_input.gds build/layout/fb_amp.gds
+
+$(LAYOUT_GDS):
+	$(MAKE) layout
+
 # picture of the drawn core for the docs, committed with this target as its generator
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py doc/rgc_core_layout.png build/layout/rgc_input.gds build/layout/fb_amp.gds
@@ -72,13 +79,6 @@ crossings: all $(LAYOUT_GDS)
 # long eyes of the model fitted at every corner, and its sensitivity, outside CI
 long-eyes: all layout
 	tclsh model/long_eyes.tcl build/long_eyes doc/long_eyes.md
-
-# The LOS targets draw the core only when it is missing, because a fresh
-# drawing removes build/layout under the runs of others.
-LAYOUT_GDS := build/layout/rgc_input.gds build/layout/fb_amp.gds
-
-$(LAYOUT_GDS):
-	$(MAKE) layout
 
 # LOS times of the model fitted at every corner, outside CI
 los-times: all $(LAYOUT_GDS)
