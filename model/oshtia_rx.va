@@ -47,8 +47,8 @@ module oshtia_rx(in, outp, outn, los, iref, vdd, vss);
     parameter real fos = 100.4 from (0:inf);
 
     // loss of signal, envelope levels in volts of stage 1
-    parameter real los_deassert = 32.25e-3 from (0:inf);
-    parameter real los_assert = 23.85e-3 from (0:inf);
+    parameter real los_deassert = 32.50e-3 from (0:inf);
+    parameter real los_assert = 23.97e-3 from (0:inf);
     parameter real los_attack = 43.93e-9 from (0:inf);
     parameter real los_decay = 0.9520e-6 from (0:inf);
     parameter real los_floor = 0.5223 from (0:inf);
