@@ -42,6 +42,26 @@ test los-1.5 {a garbled capacitance fails} -body {
     fit::los_times 42e-6 2p 1.2 1.1
 } -returnCodes error -result {filt: capacitance must be a positive number, not '2p'}
 
+# floor
+
+# filt rises 80 mV from a difference of 20 to 60 mV, a slope of 2, so an
+# idle level of 0.9 V is 0.45 V of envelope
+test los-1.6 {floor from a known slope} -body {
+    format %.4g [dict get [fit::los_floor 0.9 0.95 1.03] los_floor]
+} -result 0.45
+
+test los-1.7 {twice the slope, half the floor} -body {
+    format %.4g [dict get [fit::los_floor 0.9 0.95 1.11] los_floor]
+} -result 0.225
+
+test los-1.8 {levels in the other order fail} -body {
+    fit::los_floor 0.9 1.03 0.95
+} -returnCodes error -result {filt: idle at 0.9 V with a slope of -2}
+
+test los-1.9 {a garbled level fails} -body {
+    fit::los_floor 0.9 0.95 x
+} -returnCodes error -result {filt: the high level must be a number, not 'x'}
+
 # levels
 
 test los-2.1 {deassert above assert} -body {
