@@ -4,17 +4,19 @@ Oshtia is the receiver front end of a 500 Mb/s plastic-fibre link for automotive
 industrial nodes, built in SKY130 with 1.8 V devices. A photodiode current of 10 uApp to
 500 uApp enters a regulated-cascode (RGC) transimpedance amplifier, is turned into a
 differential signal, and is amplified to a limited swing by three stages, while an RC loop
-cancels the offset of the differential path. It runs from 1.71 to 1.89 V and from -40 to
-125 C.
+cancels the offset of the differential path. A loss-of-signal detector on the first
+limiting stage raises `los` while the light carries no data. It runs from 1.71 to 1.89 V
+and from -40 to 125 C.
 
 ```
  photodiode                                                                  200 fF each
  1 pF, into in  +-----------+  x  +--------+ tia_out +-----+ c0 +----+ c1 +----+ c2 +----+
- -------------->| rgc_input |---->| fb_amp |----+--->| s2d |===>| la |===>| la |===>| la |==+==> outp, outn
-                +-----------+     +--------+    |    +-----+    +----+    +----+    +----+  |
-                                                | RC ref ^ corr                             |
-                                                |        +------- offset_loop <-------------+
- iref (50 uA) ---> bias ---> nbias, pbias to every block
+ -------------->| rgc_input |---->| fb_amp |----+--->| s2d |===>| la |=+=>| la |===>| la |==+==> outp, outn
+                +-----------+     +--------+    |    +-----+    +----+ |  +----+    +----+  |
+                                                | RC ref ^ corr        |                    |
+                                                |        +-------------|--- offset_loop <---+
+                                                                       +==> los_detector ------> los
+ iref (50 uA) ---> bias ---> nbias, pbias to every block                    (high while no signal)
 ```
 
 ## Results
@@ -125,8 +127,9 @@ size beside the device. `cells/oshtia_rx.spice` wires them with estimated wire l
 | `s2d` | nfet pair, second input through a 0.5 MHz RC low-pass, split resistive loads | `in outp outn corrp corrn nbias vdd vss` |
 | `la_stage` | resistively loaded nfet pair with neutralization (three instances) | `inp inn outp outn nbias vdd vss` |
 | `offset_loop` | RC integrator with floating capacitors around a small amplifier, correction pair into the converter loads | `inp inn corrp corrn nbias vdd vss` |
-| `oshtia_core` | every block, with the three loop breaks as ports | `in outp outn iref sense boost gate fb x os_corrp os_corrn corrp corrn vdd vss` |
-| `oshtia_rx` | the channel, loops closed | `in outp outn iref vdd vss` |
+| `los_detector` | preamp, weak-inversion full-wave max-detector into a 1 us RC, replica on a resistor string whose tap `los` switches for the hysteresis, comparator, CMOS output | `inp inn los nbias vdd vss` |
+| `oshtia_core` | every block, with the three loop breaks as ports | `in outp outn los iref sense boost gate fb x os_corrp os_corrn corrp corrn vdd vss` |
+| `oshtia_rx` | the channel, loops closed | `in outp outn los iref vdd vss` |
 
 The devices of the drawn core with their terminals, the operating points and the layout
 are described in [`doc/design.md`](doc/design.md).

@@ -3,17 +3,18 @@
 Oshtia is one channel of a 500 Mb/s optical receiver front end for plastic-fibre links in
 cars and factories. It takes the current of a photodiode of 1 pF, from 10 uApp to
 500 uApp, and gives a limited differential signal of about 1 Vpp per side into 200 fF.
-It is built in SKY130 with 1.8 V devices only and runs from 1.71 to 1.89 V and from
--40 to 125 C.
+A loss-of-signal output, `los`, is high while the light carries no data. It is built in
+SKY130 with 1.8 V devices only and runs from 1.71 to 1.89 V and from -40 to 125 C.
 
 ```
  photodiode                                                                  200 fF each
  1 pF, into in  +-----------+  x  +--------+ tia_out +-----+ c0 +----+ c1 +----+ c2 +----+
- -------------->| rgc_input |---->| fb_amp |----+--->| s2d |===>| la |===>| la |===>| la |==+==> outp, outn
-                +-----------+     +--------+    |    +-----+    +----+    +----+    +----+  |
-                                                | RC ref ^ corr                             |
-                                                |        +------- offset_loop <-------------+
- iref (50 uA) ---> bias ---> nbias, pbias to every block
+ -------------->| rgc_input |---->| fb_amp |----+--->| s2d |===>| la |=+=>| la |===>| la |==+==> outp, outn
+                +-----------+     +--------+    |    +-----+    +----+ |  +----+    +----+  |
+                                                | RC ref ^ corr        |                    |
+                                                |        +-------------|--- offset_loop <---+
+                                                                       +==> los_detector ------> los
+ iref (50 uA) ---> bias ---> nbias, pbias to every block                    (high while no signal)
 ```
 
 The transimpedance amplifier (TIA) is a regulated-cascode (RGC) input stage, `rgc_input`,
@@ -22,8 +23,9 @@ converter `s2d` is a differential pair whose second input sees the TIA output th
 0.5 MHz RC low-pass, so the pair passes the data and rejects the mean photocurrent. Three
 resistively loaded limiting stages `la_stage` follow, and `offset_loop`, an RC integrator
 of the output, feeds a correction current back into the converter loads. The converter
-RC sets the low-frequency corner of the chain near 0.5 MHz. `bias` mirrors the 50 uA
-reference into every block.
+RC sets the low-frequency corner of the chain near 0.5 MHz. `los_detector` rectifies the
+first stage's outputs against a replica threshold and drives `los`. `bias` mirrors the
+50 uA reference into every block.
 
 ## RGC input stage
 
@@ -83,6 +85,7 @@ at the chosen width is within 0.1 % of the sweep's least at every corner.
 |---|---|---|
 | `in` | input | photodiode anode; the photocurrent flows into this pin, which sits at 0.58 to 0.72 V |
 | `outp`, `outn` | output | limited differential data, common mode 1.15 to 1.48 V over the corners, for 200 fF per side |
+| `los` | output | loss of signal, 1.8 V CMOS, high while the input carries less than the assert level and until it rises above the deassert level; benches load it with 100 fF |
 | `iref` | input | reference current, 50 uA into the pin |
 | `vdd` | supply | 1.71 to 1.89 V |
 | `vss` | ground | substrate and the p+ ring of the drawn core |

@@ -78,6 +78,69 @@ total width of all fingers.
 | xr4 | R4, follower pull-up | res_high_po | 2.85 / 6.63 | `vdd`, `out` | `vss` |
 | xrf | RF, feedback, 600 Ohm | res_high_po | 1.41 / 1.41 | `out`, `fb` | `vss` |
 
+## Loss-of-signal detector
+
+`los_detector` sits on the outputs of the first limiting stage, c1p and c1n, where
+3 to 10 uApp at the input is still linear (about 14 mVppd per uApp at tt, 8 at ff_hot and
+26 at ss_cold). A small nfet preamp (gain about 4.4, 18 fF a side on c1 at tt) drives two
+nfet followers in weak inversion whose sources are tied at `filt`, with 2 pF and 450 kOhm
+to `vss`. The followers make a full-wave max-detector: the higher side sets `filt`, and
+because their current is exponential in the signal above `filt`, they charge it in tens of
+nanoseconds as soon as data arrives, while it decays through the RC of about 1 us once
+the data stops. In weak inversion they average exponentially, so random noise of a few
+mV rms at the preamp lifts `filt` far less than a data signal of the same power.
+
+The reference `fref` comes from a replica of the preamp and the detector, whose inputs
+sit on a resistor string fed by 20 uA from `nbias`, a fortieth of the stage's tail. The
+string's top resistor puts the replica at the stage's own output level, and its taps give
+a DC difference that is a fixed fraction of the stage's full swing (tail current times
+load resistor), so the threshold follows the stage's resistor corner. `los` chooses the
+tap: the larger one (about 31.7 mV at tt) while the signal is lost, which must be passed
+to deassert, and the smaller one (24 mV) while data is seen. The hysteresis is therefore
+the ratio of two resistors, 2.4 to 2.6 dB at every corner. The comparator is an nfet pair
+in weak inversion with diode loads and cross-coupled loads at 0.9 of their width, which
+add gain but no hysteresis of their own, and two inverters give `los` as 1.8 V CMOS,
+high while the signal is lost. The detector draws 124 to 141 uA over the corners.
+
+The replica does not follow the chain's gain, which spreads by 10.6 dB over the corners, so
+the thresholds move from 3.6 / 2.7 uApp (deassert / assert) at ss_cold to 7.9 / 5.9 uApp
+at ff_hot. The string is sized to split the margin to the 10 and 2 uApp rows about evenly.
+
+### Why the eye benches need no preset
+
+The operating point of a transient carries no AC, so every chain bench starts with `filt`
+at its no-signal level and `los` asserted. A plain 1 us RC would cross the deassert level
+long after the measured period of an eye (bits 127 to 253, 258 to 512 ns) at the slow-gain
+corners. With the fast attack, `los` falls after 39 ns at tt and 90 ns at ff_hot for
+10 uApp, counted from the first bit, so the eye benches run from the plain operating
+point and need no `.ic` on `filt`, which would tie each bench to a level found by another.
+The eye bench saves `los`, and `tools/eye.tcl` fails the run if `los` is above half the
+supply at any point of the measured bits.
+
+### Finding the thresholds
+
+A transistor run long enough for the 1 us filter would take hours a corner, so the `los`
+bench (`tools/los.tcl`) finds the thresholds quasi-statically at its corner:
+
+1. The chain at 5 uA of mean photocurrent (RGC core extracted) gives by `op` and `ac` the
+   TIA output's level, its gain from the input current at 50 MHz and its output
+   resistance.
+2. The block deck starts at the TIA output: a PWL source at that level behind that
+   resistance drives the converter, the three limiting stages with 200 fF a side and the
+   offset loop, as in the chain, and two detectors sit on the first stage. Slow ramps of
+   their held `filt` (5 and 20 us, extrapolated to a slow ramp by the lag law of the
+   design notes) with no signal give the comparator's trip levels, up and down.
+3. A PRBS7 whose amplitude steps every pattern period (1.5, 2.5, 3.5, 5, 7, 10 and
+   14 uApp, after 16 settling bits) runs with one detector's `filt` held at the upper trip
+   and the other's at the lower. The mean current of each holding source over each period
+   says whether that amplitude would carry `filt` past the trip, and the zero crossing,
+   interpolated in log amplitude, gives the deassert and assert levels.
+
+In a mismatch sample the TIA's figures come from the nominal chain, because the chain
+with a model card for each of its 770 devices costs about 600 MB and a minute a sample,
+while the samples move its gain by about 1.5 %. The converter, the stages, the offset loop
+and the detectors keep their mismatch. One run takes about 76 s of CPU at tt.
+
 ## Layout
 
 `rgc_input` and `fb_amp` are drawn by `layout/rgc_core.tcl`, a Magic script run in batch
@@ -133,13 +196,14 @@ the mean photocurrent.
 |---|---|---|
 | `ac` | AC of the whole chain at 5 uA | `z50_dbohm`, `bw_mhz` (TIA and converter), `lf_khz` (whole chain), `tia_dbohm`, `conv_gain`, `la_gain`, `rin_1m_ohm`, `rin_50m_ohm`, `rin_350m_ohm` |
 | `noise` | .noise at the converter output, then `tools/noise.tcl` | `in_rms_na`, the shares of MS, MP, RF and MB, the referred density at 1 kHz to 10 MHz, and the ten largest devices |
-| `eye` | PRBS7 at 500 Mb/s, 100 ps edges, two pattern periods, `ipp` of 10 and 500 uA | `errors`, `height_mv`, `swing_mvpp`, `ddj_ui`, `power_mw` from `tools/eye.tcl` |
+| `eye` | PRBS7 at 500 Mb/s, 100 ps edges, two pattern periods, `ipp` of 10 and 500 uA, 50 ps step ceiling, KLU | `errors`, `height_mv`, `swing_mvpp`, `ddj_ui`, `power_mw` from `tools/eye.tcl`, which fails the run if `los` is asserted in the measured bits |
 | `offset` | operating point, dark, 30 mismatch samples | `vos_mv`, `conv_offset_mv`, `loop_gain` |
 | `loops` | Tian probes at the three loop breaks, at 5 and 250 uA | `rgc_pm_deg`, `tia_pm_deg`, `offset_pm_deg` |
 | `startup` | 10 us supply ramp from zero, dark, 300 us | `settle_us` |
 | `headroom` | command bench `tools/headroom.tcl`, DC sweep of the photocurrent from 0 to 500 uA | `margin_mv`, least VDS - VDSAT of the signal path |
 | `mb_sweep` | command bench `tools/mb_sweep.tcl`, operating point and .noise at 17 MB widths from 1.8 to 1280 um | `noise_ratio`, `optimum_as_built_um`, `optimum_full_bandwidth_um` |
 | `res_noise` | a lone res_high_po against a plain resistor in .noise | `noise_ratio` |
+| `los` | command bench `tools/los.tcl`, chain `op` and `ac`, comparator ramps and a stepped PRBS7 on the block after the TIA | `deassert_uapp`, `assert_uapp`, `hyst_db`, `trip_up_mv`, `trip_down_mv`, `c1_mvppd_per_uapp`, `los_ua`, the TIA's and the converter's level, gain and output resistance |
 | `model` | command bench `model/fit.tcl`, block benches, the model's fit and its AC against the chain's | `bw_error_pct`, `model_bw_mhz`, `chain_bw_mhz`, the fitted parameters |
 
 `in_rms_na` is the converter output noise integrated from 1 kHz to 350 MHz, divided by
@@ -347,13 +411,14 @@ run with its commit, failures included.
 
 ## Faults
 
-Three planted faults are `[[fault]]` entries. Each is a patch in `tests/faults/` whose first
+Four planted faults are `[[fault]]` entries. Each is a patch in `tests/faults/` whose first
 lines say that it is a deliberate test bug, applied by signoff to a copy of the project.
 
 | Fault | Slip | Configuration | Must fail | Seen in |
 |---|---|---|---|---|
 | `la_neutralization_same_side` | the limiting stage's neutralization capacitors go to the same-side outputs and add Miller capacitance | `signoff/oshtia.toml` | `spec:model_bw` | a separate run of `model` at ss_hot: 168.5 MHz for the model, 142.4 MHz for the chain |
 | `offset_loop_inputs_swapped` | the offset loop senses `outn` and `outp` the wrong way round, so its feedback is positive | `signoff/oshtia.toml` | `spec:offset_loop_gain` | a separate run of `offset` at tt: loop gain 0.0005, output offset -977 mV |
+| `los_hysteresis_step_long` | the hysteresis step of the LOS replica string is drawn 5 um long instead of 0.5 um | `signoff/oshtia.toml` | `spec:los_hysteresis` | a separate run of `los` on a patched copy at the five corners: 6.30 to 7.10 dB against at most 6 |
 | `m1_well_tap_to_vss` | the tap of M1's p-well is tied to `vss` instead of `in` in the layout script | `signoff/rgc_core.toml` | `lvs` | a separate run of `signoff run signoff/rgc_core.toml --only faults`: passed (LVS of `rgc_input` fails on M1's body) |
 
 In the run named under Results in the [README](../README.md#results), every fault turned
