@@ -325,23 +325,6 @@ proc fit::error_pct {value reference} {
     return [expr {100.0 * abs($value - $reference) / abs($reference)}]
 }
 
-# Figures echoed as "name = value"; each one must be there and be a number
-proc fit::figures {log names} {
-    set result {}
-    foreach name $names {
-        set lines [regexp -all -inline -line "^$name = (.*)\$" $log]
-        if {![llength $lines]} {
-            error "no $name in the log"
-        }
-        set value [string trim [lindex $lines end]]
-        if {![is_number $value]} {
-            error "$name is '$value', not a number"
-        }
-        dict set result $name [expr {double($value)}]
-    }
-    return $result
-}
-
 proc fit::write {path text} {
     set channel [open $path w]
     puts $channel $text
@@ -355,17 +338,7 @@ proc fit::simulate {dir name text {parts {}}} {
         file delete [file join $dir [expr {$part eq "" ? "$name.dat" : "${name}_$part.dat"}]]
     }
     write [file join $dir $name.sp] $text
-    return [check_log $name [deck::ngspice $dir $name]]
-}
-
-# ngspice goes on after many errors, so its log is searched for them
-proc fit::check_log {name log} {
-    if {[regexp -line -nocase \
-            {^.*(\merror\M|aborted|timestep too small|no such command|unable to open|failed!).*$} \
-            $log line]} {
-        error "ngspice on $name.sp: $line"
-    }
-    return $log
+    return [deck::check_log $name [deck::ngspice $dir $name]]
 }
 
 # TIA and converter as in the chain, with the wire loads of cells/oshtia_rx.spice
@@ -742,10 +715,10 @@ proc fit::los_fit {dir header cells netlist values} {
 
     set level [dict get $values vocm]
     set log [simulate $dir detector [deck::compose [detector_deck $level] $header $cells]]
-    set filt [figures $log {filt_idle filt_low filt_high filt_g filt_c}]
+    set filt [deck::figures $log {filt_idle filt_low filt_high filt_g filt_c}]
     set high [expr {[dict get $filt filt_idle] + $filt_lift}]
     set log [simulate $dir detector_decay [deck::compose [detector_deck $level $high] $header $cells]]
-    set fall [figures $log {filt_early filt_late}]
+    set fall [deck::figures $log {filt_early filt_late}]
     set times [los_times [dict get $filt filt_g] [dict get $filt filt_c] \
         [dict get $fall filt_early] [dict get $fall filt_late]]
     set times [dict merge $times [los_floor [dict get $filt filt_idle] \
@@ -822,11 +795,7 @@ proc fit::main {} {
     variable root
     variable osdi
     variable flat_chain
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    deck::require_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP}
     if {![file isfile $osdi]} {
         error "$osdi is missing, make model builds it"
     }
@@ -840,7 +809,7 @@ proc fit::main {} {
     # tia and converter
     set names {input tia conv}
     set log [simulate $dir front [deck::compose [front_deck] $header $cells] $names]
-    set front [figures $log {level_in level_tia level_iref level_conv}]
+    set front [deck::figures $log {level_in level_tia level_iref level_conv}]
     foreach name $names {
         dict set front $name [read_response [file join $dir front_$name.dat]]
     }
@@ -849,7 +818,7 @@ proc fit::main {} {
     set names {drive middle output test}
     set log [simulate $dir stage [deck::compose [stage_deck [dict get $front level_conv]] \
         $header $cells] $names]
-    set stage [figures $log {swing_low swing_high level_out}]
+    set stage [deck::figures $log {swing_low swing_high level_out}]
     foreach name $names {
         dict set stage $name [read_response [file join $dir stage_$name.dat]]
     }

@@ -157,21 +157,27 @@ proc long::ended {channel output name} {
     set finished [list $name $code]
 }
 
-# Fit and .noise of every corner through signoff sim
-proc long::fits {build} {
+# signoff sim of benches at each corner into BUILD/CORNER/signoff, jobs at a
+# time; gives the exit code of each corner
+proc long::signoff_runs {build corners benches config jobs} {
     variable root
-    variable config
-    variable corners
-    variable jobs
     set list {}
     foreach corner $corners {
         set out [file join $build $corner signoff]
         file delete -force $out
         file mkdir [file dirname $out]
         lappend list $corner $root [file join $build $corner signoff.log] \
-            [list signoff sim $config model noise --corner $corner --samples 0 -j 1 --out $out]
+            [list signoff sim $config {*}$benches --corner $corner --samples 0 -j 1 --out $out]
     }
-    set codes [pool $list $jobs]
+    return [pool $list $jobs]
+}
+
+# Fit and .noise of every corner through signoff sim
+proc long::fits {build} {
+    variable config
+    variable corners
+    variable jobs
+    set codes [signoff_runs $build $corners {model noise} $config $jobs]
 
     set fits {}
     set failures {}
@@ -183,9 +189,9 @@ proc long::fits {build} {
             if {[dict get $codes $corner] ni {0 1}} {
                 fail "signoff sim exited with [dict get $codes $corner]"
             }
-            set model [fit::figures [terminals::contents [file join $folder command.log]] \
+            set model [deck::figures [terminals::contents [file join $folder command.log]] \
                 {model_bw_mhz chain_bw_mhz bw_error_pct}]
-            set noise [fit::figures [terminals::contents [file join $out noise $corner run.log]] in_rms_na]
+            set noise [deck::figures [terminals::contents [file join $out noise $corner run.log]] in_rms_na]
             if {![file isfile [file join $folder oshtia_fit.inc]]} {
                 fail "the fit wrote no oshtia_fit.inc"
             }
@@ -236,8 +242,8 @@ proc long::eyes {build fits runs} {
             if {[dict get $codes $name] != 0} {
                 fail "ngspice exited with [dict get $codes $name]"
             }
-            set log [fit::check_log eye [terminals::contents [file join $folder eye.log]]]
-            set gain [dict get [fit::figures $log zmid_ohm] zmid_ohm]
+            set log [deck::check_log eye [terminals::contents [file join $folder eye.log]]]
+            set gain [dict get [deck::figures $log zmid_ohm] zmid_ohm]
             set wave [eye::read_wave [file join $folder eye.dat] {time outp outn}]
             set figures [eye::measure $wave $prbs::ui $prbs::start $bits $order $first]
             unset wave
@@ -250,6 +256,18 @@ proc long::eyes {build fits runs} {
         }
     }
     return [list $results $failures]
+}
+
+proc long::failure_lines {failures} {
+    set lines [list "## Failures" ""]
+    if {[llength $failures]} {
+        foreach failure $failures {
+            lappend lines "- $failure"
+        }
+    } else {
+        lappend lines "None."
+    }
+    return $lines
 }
 
 proc long::table {header rows} {
@@ -328,14 +346,7 @@ proc long::report {info fits sensitivities worst eyes failures} {
     lappend lines [table {Corner Pattern "Input (uApp)" "Bits measured" "Bits wrong"
         "Eye height (mV)" "Swing (mVpp)" "Data-dependent jitter (UI)"} $rows] ""
 
-    lappend lines "## Failures" ""
-    if {[llength $failures]} {
-        foreach failure $failures {
-            lappend lines "- $failure"
-        }
-    } else {
-        lappend lines "None."
-    }
+    lappend lines {*}[failure_lines $failures]
     return [join $lines \n]\n
 }
 

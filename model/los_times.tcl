@@ -127,20 +127,11 @@ proc lostimes::deck {vdd temp stop} {
 
 # Model fit of every corner through signoff sim
 proc lostimes::fits {build} {
-    variable root
     variable config
     variable corners
     variable jobs
     variable fitted
-    set list {}
-    foreach corner $corners {
-        set out [file join $build $corner signoff]
-        file delete -force $out
-        file mkdir [file dirname $out]
-        lappend list $corner $root [file join $build $corner signoff.log] \
-            [list signoff sim $config model --corner $corner --samples 0 -j 1 --out $out]
-    }
-    set codes [long::pool $list $jobs]
+    set codes [long::signoff_runs $build $corners model $config $jobs]
 
     set fits {}
     set failures {}
@@ -150,7 +141,7 @@ proc lostimes::fits {build} {
             if {[dict get $codes $corner] ni {0 1}} {
                 fail "signoff sim exited with [dict get $codes $corner]"
             }
-            set figures [fit::figures [terminals::contents [file join $folder command.log]] $fitted]
+            set figures [deck::figures [terminals::contents [file join $folder command.log]] $fitted]
             if {![file isfile [file join $folder oshtia_fit.inc]]} {
                 fail "the fit wrote no oshtia_fit.inc"
             }
@@ -203,8 +194,8 @@ proc lostimes::runs {build fits} {
             if {[dict get $codes $corner] != 0} {
                 fail "ngspice exited with [dict get $codes $corner]"
             }
-            fit::check_log los [terminals::contents [file join $folder los.log]]
-            set cpu [dict get [fit::figures [terminals::contents [file join $folder cpu.txt]] cpu_s] cpu_s]
+            deck::check_log los [terminals::contents [file join $folder los.log]]
+            set cpu [dict get [deck::figures [terminals::contents [file join $folder cpu.txt]] cpu_s] cpu_s]
             set wave [eye::read_wave [file join $folder los.dat] {time los envelope}]
             measure $wave [dict get $fit vdd] $cpu
         } result]} {
@@ -328,14 +319,7 @@ proc lostimes::report {info fits results failures} {
         "Assert after it (us)" "Deassert at [format %g [expr {[lindex $spans 1 2] * 1e6}]] uApp (us)" \
         "Assert after it (us)" Status "CPU (s)"] $rows] ""
 
-    lappend lines "## Failures" ""
-    if {[llength $failures]} {
-        foreach failure $failures {
-            lappend lines "- $failure"
-        }
-    } else {
-        lappend lines "None."
-    }
+    lappend lines {*}[long::failure_lines $failures]
     return [join $lines \n]\n
 }
 

@@ -50,4 +50,50 @@ test deck-missing {an include that does not exist fails} -body {
     deck::compose "title\n.include nothing.inc\n.end" /run/header.spice ""
 } -returnCodes error -result {benches/nothing.inc does not exist}
 
+# echoed figures and the ngspice log
+
+test deck-figures-last {figures, the last of a name wins} -body {
+    deck::figures "a = 1\nb = 2.5e-3\na = 3\nab = 7\n" {a b}
+} -result {a 3.0 b 0.0025}
+
+test deck-figures-absent {a missing value fails} -body {
+    deck::figures "a = 1\n" {a b}
+} -returnCodes error -result {no b in the log}
+
+test deck-figures-unset {an unset vector echoed as text fails} -body {
+    deck::figures "a = \$&a\n" {a}
+} -returnCodes error -result {a is '$&a', not a number}
+
+test deck-figures-whole {a name is matched whole} -body {
+    deck::figures "xa = 1\n" {a}
+} -returnCodes error -result {no a in the log}
+
+test deck-log-error {an error line of ngspice fails the run} -body {
+    deck::check_log deck "fine\nError: measure trip_up_fast_upper failed!\n"
+} -returnCodes error -result {ngspice on deck.sp: Error: measure trip_up_fast_upper failed!}
+
+test deck-log-clean {a clean log passes} -body {
+    deck::check_log deck "up_fast_upper = 0.98\n"
+} -result "up_fast_upper = 0.98\n"
+
+test deck-log-every {every kind of ngspice error fails the run} -body {
+    lmap line {
+        "Error: no such node" "simulation aborted" "Timestep too small; time = 1e-9"
+        "no such command: meas" "unable to open file" "run failed!"
+        "measure up failed" "no such vector filt"
+    } {catch {deck::check_log deck "fine\n$line\n"}}
+} -result {1 1 1 1 1 1 1 1}
+
+test deck-figures-by-name {figures are read by name, the last one counts} -body {
+    deck::figures "level_in = 0.6\nother = 3\nlevel_in = 0.65\n" level_in
+} -result {level_in 0.65}
+
+test deck-figures-missing {a figure that is not in the log fails} -body {
+    deck::figures "level_in = 0.65\n" {level_in level_tia}
+} -returnCodes error -result {no level_tia in the log}
+
+test deck-figures-garbled {a figure that is not a number fails} -body {
+    deck::figures "swing_low = 0.9.1\n" swing_low
+} -returnCodes error -result {swing_low is '0.9.1', not a number}
+
 cleanupTests

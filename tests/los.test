@@ -234,32 +234,6 @@ test los-5.10 {a window with no point fails} -body {
     los::spans {0 0 1 3} {{0.2 0.8}}
 } -returnCodes error -result {no point in the window 0.2 to 0.8}
 
-# echoed values and the ngspice log
-
-test los-6.1 {values, the last of a name wins} -body {
-    los::values "a = 1\nb = 2.5e-3\na = 3\nab = 7\n" {a b}
-} -result {a 3.0 b 0.0025}
-
-test los-6.2 {a missing value fails} -body {
-    los::values "a = 1\n" {a b}
-} -returnCodes error -result {no b in the log}
-
-test los-6.3 {an unset vector echoed as text fails} -body {
-    los::values "a = \$&a\n" {a}
-} -returnCodes error -result {a is '$&a', not a number}
-
-test los-6.4 {a name is matched whole} -body {
-    los::values "xa = 1\n" {a}
-} -returnCodes error -result {no a in the log}
-
-test los-6.5 {an error line of ngspice fails the run} -body {
-    los::check_log deck "fine\nError: measure trip_up_fast_upper failed!\n"
-} -returnCodes error -result {ngspice on deck.sp: Error: measure trip_up_fast_upper failed!}
-
-test los-6.6 {a clean log passes} -body {
-    los::check_log deck "up_fast_upper = 0.98\n"
-} -result "up_fast_upper = 0.98\n"
-
 # trips from a ramp log
 
 proc ramp_log {up_fast up_slow down_fast down_slow} {

@@ -218,18 +218,6 @@ test model-read-empty {an empty table fails} -body {
     fit::read_response [file join $cases empty.data]
 } -returnCodes error -match glob -result {*empty.data: fewer than two rows}
 
-test model-figures {figures are read by name, the last one counts} -body {
-    fit::figures "level_in = 0.6\nother = 3\nlevel_in = 0.65\n" level_in
-} -result {level_in 0.65}
-
-test model-figures-missing {a figure that is not in the log fails} -body {
-    fit::figures "level_in = 0.65\n" {level_in level_tia}
-} -returnCodes error -result {no level_tia in the log}
-
-test model-figures-garbled {a figure that is not a number fails} -body {
-    fit::figures "swing_low = 0.9.1\n" swing_low
-} -returnCodes error -result {swing_low is '0.9.1', not a number}
-
 test model-simulate-error {an ngspice error fails the run} -setup {
     set dir [makeDirectory model_error]
 } -body {

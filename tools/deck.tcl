@@ -54,3 +54,43 @@ proc deck::ngspice {dir name} {
     }
     return $log
 }
+
+proc deck::require_environment {names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
+
+proc deck::is_number {text} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} [string trim $text]]
+}
+
+# Figures echoed as "name = value" in a log; each name must be there once at
+# least (the last wins) and be a number
+proc deck::figures {log names} {
+    set result {}
+    foreach name $names {
+        set lines [regexp -all -inline -line "^[string map {. \\.} $name] = (.*)\$" $log]
+        if {![llength $lines]} {
+            error "no $name in the log"
+        }
+        set value [string trim [lindex $lines end]]
+        if {![is_number $value]} {
+            error "$name is '$value', not a number"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    return $result
+}
+
+# ngspice goes on after many errors, so its log is searched for them
+proc deck::check_log {name log} {
+    if {[regexp -line -nocase \
+            {^.*(\merror\M|aborted|timestep too small|no such command|unable to open|failed!|measure.*failed|no such vector).*$} \
+            $log line]} {
+        error "ngspice on $name.sp: $line"
+    }
+    return $log
+}

@@ -56,47 +56,15 @@ namespace eval los {
     }
 }
 
-proc los::is_number {text} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} [string trim $text]]
-}
-
 proc los::write {path text} {
     set channel [open $path w]
     puts $channel $text
     close $channel
 }
 
-# Values echoed as "name = value" in a log; each name must be there once at
-# least (the last wins) and be a number
-proc los::values {log names} {
-    set result {}
-    foreach name $names {
-        set lines [regexp -all -inline -line "^[string map {. \\.} $name] = (.*)\$" $log]
-        if {![llength $lines]} {
-            error "no $name in the log"
-        }
-        set value [string trim [lindex $lines end]]
-        if {![is_number $value]} {
-            error "$name is '$value', not a number"
-        }
-        dict set result $name [expr {double($value)}]
-    }
-    return $result
-}
-
-# ngspice goes on after many errors, so its log is searched for them
-proc los::check_log {name log} {
-    if {[regexp -line -nocase \
-            {^.*(\merror\M|aborted|timestep too small|no such command|unable to open|failed!|measure.*failed|no such vector).*$} \
-            $log line]} {
-        error "ngspice on $name.sp: $line"
-    }
-    return $log
-}
-
 proc los::simulate {dir name text} {
     write [file join $dir $name.sp] $text
-    return [check_log $name [deck::ngspice $dir $name]]
+    return [deck::check_log $name [deck::ngspice $dir $name]]
 }
 
 # Amplitude (uApp) where the mean current crosses zero, interpolated in log
@@ -113,7 +81,7 @@ proc los::crossing {amplitudes currents which} {
         error "fewer than two amplitudes"
     }
     foreach value [concat $amplitudes $currents] {
-        if {![is_number $value]} {
+        if {![deck::is_number $value]} {
             error "'$value' is not a number"
         }
     }
@@ -384,6 +352,20 @@ proc los::chain_deck {} {
         ".end"] \n]
 }
 
+# The three limiting stages from c0 to the outputs, with their wire loads
+# and 200 fF of board on each output
+proc los::stages {} {
+    return [list \
+        "xla1 c0p c0n c1p c1n nbias vdd 0 la_stage" \
+        "xla2 c1p c1n c2p c2n nbias vdd 0 la_stage" \
+        "xla3 c2p c2n outp outn nbias vdd 0 la_stage" \
+        "cw_c0p c0p 0 15f" "cw_c0n c0n 0 15f" \
+        "cw_c1p c1p 0 15f" "cw_c1n c1n 0 15f" \
+        "cw_c2p c2p 0 15f" "cw_c2n c2n 0 15f" \
+        "cw_outp outp 0 25f" "cw_outn outn 0 25f" \
+        "cloadp outp 0 200f" "cloadn outn 0 200f"]
+}
+
 # The chain after the TIA: a source at the TIA output's level behind its output
 # resistance drives the converter, the three stages with 200 fF a side and
 # the offset loop, and two detectors, xupper and xlower, sit on the first
@@ -431,14 +413,7 @@ proc los::block_deck {vdd level rout {holds {}}} {
         "xs2d tia_out c0p c0n corrp corrn nbias vdd 0 s2d" \
         "xos outp outn corrp corrn nbias vdd 0 offset_loop" \
         "cw_corrp corrp 0 20f" "cw_corrn corrn 0 20f" \
-        "xla1 c0p c0n c1p c1n nbias vdd 0 la_stage" \
-        "xla2 c1p c1n c2p c2n nbias vdd 0 la_stage" \
-        "xla3 c2p c2n outp outn nbias vdd 0 la_stage" \
-        "cw_c0p c0p 0 15f" "cw_c0n c0n 0 15f" \
-        "cw_c1p c1p 0 15f" "cw_c1n c1n 0 15f" \
-        "cw_c2p c2p 0 15f" "cw_c2n c2n 0 15f" \
-        "cw_outp outp 0 25f" "cw_outn outn 0 25f" \
-        "cloadp outp 0 200f" "cloadn outn 0 200f" \
+        {*}[stages] \
         "" \
         "* the detectors, the upper one on a supply meter of its own" \
         "vmeter vdd vdd_upper dc 0" \
@@ -537,7 +512,7 @@ proc los::spiceinit {dir} {
 # (doc/design_notes.md); 2/3 would be the delay at a bare fold.
 proc los::extrapolate {fast slow ratio power} {
     foreach value [list $fast $slow $ratio $power] {
-        if {![is_number $value]} {
+        if {![deck::is_number $value]} {
             error "'$value' is not a number"
         }
     }
@@ -566,7 +541,7 @@ proc los::trips {log} {
                 lappend names ${name}_${speed}_$side
             }
         }
-        set v [values $log $names]
+        set v [deck::figures $log $names]
         set fref [dict get $v fref_$side]
         set up [extrapolate [dict get $v up_fast_$side] [dict get $v up_slow_$side] \
             $ramp_ratio $ramp_power]
@@ -621,7 +596,7 @@ proc los::measure {dir header netlist {vdd ""}} {
     set cells ".include $netlist"
 
     set log [simulate $dir los_chain [deck::compose [chain_deck] [nominal $dir $header] $cells]]
-    set chain [values $log {
+    set chain [deck::figures $log {
         tia_level_v tia_gain_v_per_a tia_rout_ohm conv_cm_v conv_gain_v_per_a conv_rout_ohm
     }]
     dict with chain {}
@@ -642,7 +617,7 @@ proc los::measure {dir header netlist {vdd ""}} {
     }
     set log [simulate $dir los_block [deck::compose \
         [block_deck $vdd $tia_level_v $tia_rout_ohm $holds] $header $cells los_drive.inc]]
-    set block [values $log {supply mark_upper mark_lower}]
+    set block [deck::figures $log {supply mark_upper mark_lower}]
     # the same devices in both decks, so the same mismatch draws; the held
     # filts move the mark by microvolts through the supply and nbias, a sample
     # of other draws by some 20 mV
@@ -693,11 +668,7 @@ proc los::measure {dir header netlist {vdd ""}} {
 
 proc los::main {} {
     variable figures
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    deck::require_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
     set result [measure $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
     puts "# amplitudes (uApp): [dict get $result levels]"
     puts "# mean current at the upper trip (nA): [lmap v [dict get $result upper_na] {format %.2f $v}]"

@@ -73,14 +73,7 @@ proc block::deck {title pattern name rout stop} {
         "xsource sp sn 0 $name" \
         "rsp sp c0p [format %.6g $rout]" \
         "rsn sn c0n [format %.6g $rout]" \
-        "xla1 c0p c0n c1p c1n nbias vdd 0 la_stage" \
-        "xla2 c1p c1n c2p c2n nbias vdd 0 la_stage" \
-        "xla3 c2p c2n outp outn nbias vdd 0 la_stage" \
-        "cw_c0p c0p 0 15f" "cw_c0n c0n 0 15f" \
-        "cw_c1p c1p 0 15f" "cw_c1n c1n 0 15f" \
-        "cw_c2p c2p 0 15f" "cw_c2n c2n 0 15f" \
-        "cw_outp outp 0 25f" "cw_outn outn 0 25f" \
-        "cloadp outp 0 200f" "cloadn outn 0 200f" \
+        {*}[los::stages] \
         "xlos c1p c1n los nbias vdd 0 los_detector" \
         "cw_los los 0 50f" \
         "" \
@@ -105,18 +98,9 @@ proc block::deck {title pattern name rout stop} {
 # signoff sim of benches at each corner, two at a time; gives each corner's
 # run folder of the first bench and its figures
 proc block::benches {build corners benches figures} {
-    variable root
     variable config
     variable jobs
-    set list {}
-    foreach corner $corners {
-        set out [file join $build $corner signoff]
-        file delete -force $out
-        file mkdir [file dirname $out]
-        lappend list $corner $root [file join $build $corner signoff.log] \
-            [list signoff sim $config {*}$benches --corner $corner --samples 0 -j 1 --out $out]
-    }
-    set codes [long::pool $list $jobs]
+    set codes [long::signoff_runs $build $corners $benches $config $jobs]
     set result {}
     set failures {}
     foreach corner $corners {
@@ -128,7 +112,7 @@ proc block::benches {build corners benches figures} {
             set values [dict create folder [file join $spec [lindex $benches 0] $corner]]
             foreach {bench log names} $figures {
                 set text [terminals::contents [file join $spec $bench $corner $log]]
-                set values [dict merge $values [fit::figures $text $names]]
+                set values [dict merge $values [deck::figures $text $names]]
             }
             set values
         } values]} {
@@ -157,11 +141,11 @@ proc block::simulate {folder source text local} {
     if {$failed} {
         fail "ngspice failed on [file join $folder los.sp]: $message"
     }
-    set log [fit::check_log los [terminals::contents [file join $folder los.log]]]
+    set log [deck::check_log los [terminals::contents [file join $folder los.log]]]
     if {![regexp -line {^Accepted timepoints = (\d+)} $log -> points]} {
         fail "[file join $folder los.log]: no count of timepoints"
     }
-    set cpu [dict get [fit::figures [terminals::contents [file join $folder cpu.txt]] cpu_s] cpu_s]
+    set cpu [dict get [deck::figures [terminals::contents [file join $folder cpu.txt]] cpu_s] cpu_s]
     return [dict create points $points cpu $cpu \
         wave [eye::read_wave [file join $folder los.dat] {time los filt fref drive}]]
 }
@@ -234,18 +218,6 @@ proc block::header {info title} {
         "Written by `[dict get $info command]` (tools/los_block.tcl) at commit\
         [dict get $info commit] on [dict get $info date], in [lostimes::minutes [dict get $info minutes]].\
         Do not edit." ""]
-}
-
-proc block::failure_lines {failures} {
-    set lines [list "## Failures" ""]
-    if {[llength $failures]} {
-        foreach failure $failures {
-            lappend lines "- $failure"
-        }
-    } else {
-        lappend lines "None."
-    }
-    return $lines
 }
 
 proc block::step {build doc} {
@@ -327,7 +299,7 @@ proc block::step {build doc} {
     } else {
         lappend lines "The step run did not complete." ""
     }
-    lappend lines {*}[failure_lines $failures]
+    lappend lines {*}[long::failure_lines $failures]
     fit::write [file join $root $doc] [join $lines \n]
     return [llength $failures]
 }
@@ -381,7 +353,7 @@ proc block::noise {build doc} {
             }
             set log [terminals::contents [file join $folder los.log]]
             regexp -line {^Accepted timepoints = (\d+)} $log -> points
-            set cpu [dict get [fit::figures [terminals::contents [file join $folder cpu.txt]] cpu_s] cpu_s]
+            set cpu [dict get [deck::figures [terminals::contents [file join $folder cpu.txt]] cpu_s] cpu_s]
             set wave [eye::read_wave [file join $folder los.dat] {time los filt fref drive}]
             set vdd [supply [dict get $runs $corner folder]]
             set figures [noise_figures $wave $vdd]
@@ -431,7 +403,7 @@ proc block::noise {build doc} {
             [format %.4f [dict get $result filt_high]] [format %.4f [dict get $result fref]] \
             [dict get $result points] [format %.0f [dict get $result cpu]]]]
     }
-    lappend lines "" {*}[failure_lines $failures]
+    lappend lines "" {*}[long::failure_lines $failures]
     fit::write [file join $root $doc] [join $lines \n]
     return [llength $failures]
 }

@@ -414,11 +414,7 @@ proc mb::simulate {deck path} {
 
 proc mb::main {} {
     variable scales
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    deck::require_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP}
     set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
 
     # Includes are not followed, because MB is scaled in this text and a cell
