@@ -12,7 +12,7 @@ namespace eval lostimes {
     variable spans {{10e-6 60e-6 10e-6} {110e-6 150e-6 500e-6}}
     variable stop 200e-6
 
-    # limit of the plan and its goal
+    # project limit and its goal
     variable limit 100e-6
     variable goal 10e-6
 
@@ -276,7 +276,7 @@ proc lostimes::report {info fits results failures} {
         dark again, [format %g [expr {[lindex $spans 1 2] * 1e6}]] uApp from\
         [format %g [expr {[lindex $spans 1 0] * 1e6}]] to [format %g [expr {[lindex $spans 1 1] * 1e6}]] us\
         and dark to [format %g [expr {$stop * 1e6}]] us. A time is taken from the change of\
-        light to the crossing of `los` through half the supply. The limit of the plan is\
+        light to the crossing of `los` through half the supply. The project's limit is\
         [format %g [expr {$limit * 1e6}]] us for both (goal [format %g [expr {$goal * 1e6}]] us)." "" \
         "## Fitted LOS parameters" "" \
         "The transistor detector's levels come from the `los` bench procedures at the corner.\

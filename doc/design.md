@@ -371,17 +371,17 @@ under "LOS times of the model", `make los-step` one light step of the transistor
 under "LOS step of the transistor detector", and `make los-noise` the seeded-noise run
 under "LOS with noise alone".
 
-The first records of all three were made on the work tree at 97dd9df and 969e874, while
-`tools/los.tcl` still had changes of its own there, so each names its commit "with
-uncommitted changes". In them the fitted model met the plan's goal of 10 us at every
-corner (model): at most 0.027 us to deassert and 0.60 us (ss_hot) to assert after 10 uApp,
-and 2.1 us (ss_hot) to assert after 500 uApp. The transistor step at tt (schematic) took
+The last records of all three were made at commit 9699329, which has the circuits of the
+CI run named in the README. The fitted model met the goal of 10 us at every corner
+(model): at most 0.027 us to deassert and 0.60 us (ss_hot) to assert after 10 uApp, and
+2.09 us (ss_hot) to assert after 500 uApp. The transistor step at tt (schematic) took
 0.039 us to deassert and 0.138 us to assert, against 0.009 and 0.349 us for the model at
 tt. The model's light steps its mean photocurrent, which the converter's reference
-low-pass carries into stage 1 for a few hundred nanoseconds after the light goes, and the
-block bench's drive has no mean, so the two assert times are not the same case. With
+low-pass carries into stage 1 for a few hundred nanoseconds after the light goes, while
+the block bench's drive has no mean, so the two assert times are not the same case. With
 seeded noise alone `los` stayed asserted at tt and ff_hot (schematic, noise sized from the
-`.noise` of the RGC core extracted).
+`.noise` of the RGC core extracted), with `filt` at least 35 mV (tt) and 14 mV (ff_hot)
+below `fref`.
 
 The locked row `model_bandwidth` holds `bw_error_pct` to 10 %. The project row `model_bw`
 holds the model's own bandwidth to at least 300 MHz, so that a circuit fault that the fit

@@ -1,6 +1,6 @@
 # LOS step of the transistor detector
 
-Written by `make los-step` (tools/los_block.tcl) at commit 969e874 with uncommitted changes on 2026-12-21, in 7 minutes. Do not edit.
+Written by `make los-step` (tools/los_block.tcl) at commit 9699329 on 2026-12-21, in 8 minutes. Do not edit.
 
 The figures come from the schematic at tt (1.8 V, 27 C): the first limiting stage driven through the converter's output resistance at the converter's output level, loaded by the second and third stages with 200 fF a side and their wire loads, and `los_detector` on the first stage's outputs with `filt` free. The drive is a differential PWL PRBS7 (500 Mb/s, 100 ps edges) of 10 uApp times the converter gain of the chain at tt, from 1 to 5 us, with the converter's level alone before and after, to 10 us. The chain's figures come from the `los` bench at the same corner. The drive has no mean, so the step of the mean photocurrent that the converter's reference low-pass removes in the chain is not here. The times are taken to the crossing of `los` through half the supply.
 
@@ -17,7 +17,7 @@ The figures come from the schematic at tt (1.8 V, 27 C): the first limiting stag
 | `filt` where los fell (V) | 1.0251 |
 | `filt` where los rose (V) | 0.9590 |
 | Accepted time steps | 1012011 |
-| CPU of the transient (s) | 331 |
+| CPU of the transient (s) | 342 |
 
 ## Failures
 
