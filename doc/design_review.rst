@@ -171,3 +171,90 @@ the bench or run that now shows it. Nothing was eased to close a case.
      - ``ac`` prints ``rin_1m_ohm``, ``rin_50m_ohm`` and ``rin_350m_ohm``;
        ``mb_sweep`` row at every corner; ``doc/design_notes.md``, MB width and
        the booster bandwidth.
+
+Review of the plan for the later work
+-------------------------------------
+
+With the first channel signed off, the plan for the output driver, the loss-of-signal
+(LOS) detector, the second channel and the stretch rows was read by one fresh reviewer
+with the specification and the project as it stood. The cases were worked on paper from
+the kit's device figures, and nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - LOS during the chain's eye runs. The operating point carries no AC, so a
+       1 us filter starts at its no-signal level and ``los`` starts asserted;
+       10 uApp would cross the deassert level after 0.16 us at ss_cold, 0.37 us
+       at tt and 1.7 us at ff_hot, and squelch the pads through the measured
+       period (254 to 508 ns) at ss_hot and ff_hot. A noiseless dark run reads a
+       static pad whether or not the squelch works.
+     - critical
+     - The detector attacks fast and decays slowly: weak-inversion followers
+       charge the 1 us RC as soon as the signal rises, so no bench presets the
+       filter. The eye benches save ``los`` and fail on any assertion in the
+       measured bits. No-light LOS runs with seeded noise. The squelch row runs
+       with ``sq`` forced high, in the driver's step.
+     - ``eye`` at every corner in CI (``tools/eye.tcl``, ``tests/eye.test``);
+       ``make los-noise`` at tt and ff_hot
+       (``doc/los_noise.md``, schematic), where ``los`` stays asserted with no
+       crossing; the squelch row with the driver, not built yet
+       (``signoff/pending``, ``cml_driver``).
+   * - 18
+     - The driver's 400 mVppd from 8 mA is the ideal figure. At ff_cold the
+       back-termination is about 41 Ohm and the swing about 367 mVppd, and
+       8.8 mA would put the channel at 28.9 mW against the 28 mW limit.
+     - high
+     - Swing row at 300 mVppd or more at every corner, tail near 7 mA, the
+       driver's bias branch in the budget, and the whole channel's power as a
+       row of its own.
+     - the driver's block bench at the five corners and the power of
+       ``oshtia_chan`` at tt, with the driver, not built yet
+       (``signoff/pending``, ``cml_driver``).
+   * - 19
+     - The last stage's output common mode is about 1.14 V at ss_hot, so a pair
+       that loads it with at most 200 fF leaves its tail about 0.28 V, less than
+       a degenerated sink needs. A driver beside the board's 200 fF also moves
+       the last stage's pole from about 500 to 300 MHz and fails the model's
+       bandwidth row.
+     - high
+     - The tail is a long-channel sink mirrored from ``nbias`` with no
+       degeneration, and the driver replaces the 200 fF in ``oshtia_chan`` at
+       200 fF or less, so the rows into 200 fF on ``oshtia_rx`` stand for it.
+     - the driver's input capacitance row and its tail headroom in the block
+       bench, with the driver, not built yet (``signoff/pending``,
+       ``cml_driver``).
+   * - 20
+     - An adaptive input bias that adds the mean photocurrent to MS leaves M1 at
+       about -90 uA on every one at 500 uApp, so the TIA loop opens while the DC
+       headroom sweep still passes. Kept at 125 uA, M1 needs a base of 375 uA,
+       and with MS and MP noiseless the rest still gives 283 nA at ff_hot.
+     - high
+     - MS follows the peak photocurrent (fast attack, slow decay), the stretch
+       step adds a 500 uApp eye and a dark-to-500 uApp step, and the 300 nA row
+       needs a second measure beside the bias. The step gets its own review.
+     - the stretch step, not started; the stretch rows are printed in every CI
+       run and gate nothing.
+   * - 21
+     - Bench time. A 1 us LOS filter needs ramps of tens of microseconds, about
+       3 hours a corner on a block bench of 120 devices and 10 hours for 30
+       mismatch samples. One dual-channel eye is about twice a chain eye, and CI
+       was already 36 minutes from a fresh clone.
+     - high
+     - LOS thresholds found quasi-statically (the filter node held at the
+       comparator's trips, the trips from DC sweeps both ways), mismatch on
+       those, the noise margin from ``.noise``, the LOS times from the model.
+       The transistor step, the seeded-noise run and the dual-channel eyes are
+       make targets with recorded results. The eye transient was made faster
+       first.
+     - ``eye`` at a 50 ps step ceiling with KLU (``doc/design_notes.md``, Eye
+       transient time); the ``los`` bench at five corners and 30 samples in CI;
+       ``make los-times`` (model), ``make los-step`` and
+       ``make los-noise`` (schematic), recorded in ``doc/``; CI wall time in the README.
