@@ -22,37 +22,46 @@ and from -40 to 125 C.
 ## Results
 
 Figures of the full sign-off run that `make check` makes, run by `.ci/run` from a fresh
-clone of commit 62c073f with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
-for `signoff/oshtia.toml` and for `signoff/rgc_core.toml`. Every chain figure comes from the transistor chain with the RGC
-core (`rgc_input`, `fb_amp`) extracted from its layout and the other blocks as
-schematics with junction areas and estimated wire loads. signoff labels such a row "met
-on the schematic", because part of the chain is still a schematic. The `res_noise` row
-simulates a lone resistor.
+clone of commit 9bdf670 with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
+for `signoff/oshtia.toml` and for `signoff/rgc_core.toml`. Every chain figure comes from
+the transistor chain with the RGC core (`rgc_input`, `fb_amp`) extracted from its layout
+and the other blocks, the LOS detector among them, as schematics with junction areas and
+estimated wire loads. signoff labels such a row "met on the schematic", because part of
+the chain is still a schematic. The LOS rows come from the `los` bench, whose block deck
+after the TIA is schematic and whose TIA figures come from the chain with the core
+extracted. The `res_noise` row simulates a lone resistor.
 
 | Row | Limit | tt | Worst, at | Netlist | Status |
 |---|---|---|---|---|---|
 | Transimpedance of TIA and converter at 50 MHz | at least 60 dBOhm | 68.9 | 66.7, ff_hot | core extracted | met |
 | -3 dB bandwidth with 1 pF | at least 350 MHz (stretch 450) | 477 | 374, ss_hot | core extracted | met, stretch missed at ss_cold, ss_hot and ff_hot |
-| Low-frequency corner of the chain | 300 to 1000 kHz | 497 | 373, ss_hot; 660 at most | core extracted | met |
+| Low-frequency corner of the chain | 300 to 1000 kHz | 496 | 373, ss_hot; 659 at most | core extracted | met |
 | Input noise, 1 kHz to 350 MHz | at most 400 nA (stretch 300) | 326 | 376, ff_hot | core extracted | met, stretch missed at every corner but ss_cold |
 | MB width against the sweep's minimum | at most 1.10 | 1.0000 | 1.0009, ff_cold | core extracted | met |
-| Output swing at 10 uApp, single-ended | at least 250 mVpp | 961 | 556, ff_hot | core extracted | met |
-| Data-dependent jitter at 10 and 500 uApp | at most 0.2 UI | 0.022, 0.072 | 0.083, ss_hot at 500 uApp | core extracted | met |
+| Output swing at 10 uApp, single-ended | at least 250 mVpp | 961 | 555, ff_hot | core extracted | met |
+| Data-dependent jitter at 10 and 500 uApp | at most 0.2 UI | 0.022, 0.073 | 0.083, ss_hot at 500 uApp | core extracted | met |
 | Bits wrong at the eye centre, 10 and 500 uApp | 0 | 0 | 0, every corner | core extracted | met |
-| Supply power at 1.8 V, 27 C | at most 28 mW | 12.3, 12.8 | | core extracted | met |
+| Supply power at 1.8 V, 27 C, LOS detector included | at most 28 mW | 12.6, 13.1 | | core extracted | met |
 | Residual output offset, 30 samples, 3 sigma | at most 20 mV | -11.9 to 9.7 | | core extracted | met |
 | TIA loop phase margin | at least 45 deg | 57.1 | 54.2, ss_hot | core extracted | met |
 | RGC loop phase margin | at least 45 deg | 97.0 | 92.5, ff_cold | core extracted | met |
 | Offset loop phase margin | at least 45 deg | 89.4 | 88.2, ss_hot | core extracted | met |
 | Settling after a supply ramp | at most 50 us | 26.7 | 33.6, ff_hot | core extracted | met |
-| Model bandwidth against the transistors | at most 10 % | 0.65 | 2.5, ss_hot | model against core extracted | met |
+| Model bandwidth against the transistors | at most 10 % | 1.12 | 2.87, ff_cold | model against core extracted | met |
 | Model bandwidth, `in` to the outputs (project row) | at least 300 MHz | 408 | 332, ss_hot | model | met |
+| LOS deassert level (project row) | at most 10 uApp | 5.30 | 7.86, ff_hot | schematic, TIA gain from core extracted | met |
+| LOS assert level (project row) | at least 2 uApp | 3.99 | 2.70, ss_cold | schematic, TIA gain from core extracted | met |
+| LOS hysteresis (project row) | 1 to 6 dB | 2.47 | 2.45, ff_hot; 2.58 at most | schematic, TIA gain from core extracted | met |
+| LOS deassert level, 30 mismatch samples at tt (project row) | at most 10 uApp in each | 4.07 to 6.08 | 6.08, sample 6 | schematic, TIA gain from the nominal chain | met |
+| LOS assert level, 30 mismatch samples at tt (project row) | at least 2 uApp in each | 2.55 to 5.09 | 2.55, sample 29 | schematic, TIA gain from the nominal chain | met |
+| LOS assert and deassert times, 0 to 10 uApp and back and 500 uApp to dark, from `make los-times` at 9699329 (no row) | at most 100 us (goal 10) | 0.009, 0.35 | 2.09 us, ss_hot after 500 uApp | model | met |
+| LOS with seeded noise alone, from `make los-noise` at 9699329 (no row) | stays asserted | no toggle | no toggle at tt and ff_hot | schematic, noise from `.noise` of core extracted | met |
 | Sensitivity at a bit error ratio of 1e-12, from `make long-eyes` at 77c3b00 (estimate, no row) | | 6.22 uApp | 7.25 uApp, ff_hot | model ISI, `.noise` of core extracted | |
-| Planted faults, each turning its item failing | 3 | | | | all caught |
+| Planted faults, each turning its item failing | 4 | | | | all caught |
 | Least VDS - VDSAT, 0 to 500 uA (project row) | at least 50 mV | 221 | 67, ss_cold | core extracted | met |
 | The same at 1.71 and 1.89 V (project row) | at least 50 mV | 166, 210 | 67, ss_hot at 1.89 V | core extracted | met |
-| Input noise at 1.71 and 1.89 V (project row) | at most 400 nA | 322, 327 | 378, ff_hot at 1.71 V | core extracted | met |
-| TIA loop phase margin at 1.71 and 1.89 V (project row) | at least 45 deg | 56.4, 58.0 | 47.8, ss_cold at 1.89 V | core extracted | met |
+| Input noise at 1.71 and 1.89 V (project row) | at most 400 nA | 322, 328 | 378, ff_hot at 1.71 V | core extracted | met |
+| TIA loop phase margin at 1.71 and 1.89 V (project row) | at least 45 deg | 58.0, 56.4 | 47.8, ss_cold at 1.89 V | core extracted | met |
 | Offset loop gain at 1 Hz (project row) | at least 5 | 580 | 196, ff_hot | core extracted | met |
 | res_high_po noise against 4kT/R (project row) | 0.95 to 1.05 | 1.000 | 1.000 | lone resistor | met |
 | RGC input resistance at 1 MHz, block alone (project row, `rgc_core`) | at most 30 Ohm | 15.3 | 23.7, ss_hot | extracted | met |
@@ -61,8 +70,8 @@ simulates a lone resistor.
 
 The rows of `signoff/oshtia.toml` hold at the five corners tt (1.8 V, 27 C), ss_cold
 (1.71 V, -40 C, high R and C), ss_hot (1.71 V, 125 C, high R and C), ff_cold (1.89 V,
--40 C, low R and C) and ff_hot (1.89 V, 125 C, low R and C), and the offset row at tt with
-30 fixed-seed mismatch samples. The three supply rows run each corner again at 1.71 and
+-40 C, low R and C) and ff_hot (1.89 V, 125 C, low R and C), and the offset row and the
+two LOS mismatch rows at tt with 30 fixed-seed mismatch samples. The three supply rows run each corner again at 1.71 and
 1.89 V, which covers slow and cold at the high supply and fast and hot at the low one.
 The two block rows of `signoff/rgc_core.toml` run at tt, ss_hot and ff_cold.
 

@@ -111,36 +111,43 @@ supply rows run every corner again at 1.71 and 1.89 V.
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` at commit 62c073f on 2026-12-21, from
+The figures come from the sign-off run of `.ci/run` at commit 9bdf670 on 2026-12-21, from
 a fresh clone with an empty HOME (verdict SIGNOFF PASS for `signoff/oshtia.toml` and
 `signoff/rgc_core.toml`), marked CI in the table, unless the table names another run. Min
 and max are taken over the five corners (and, for the supply rows, over both supply ends
 at each), and typ is tt. "Extracted" means the transistor chain with `rgc_input` and
 `fb_amp` extracted from their layout (capacitance) and the other blocks as schematics with
 junction areas and estimated wire loads. "Model" means the Verilog-A model fitted at that
-corner from the same netlists. "Long eyes" is the run of `make long-eyes` described below.
+corner from the same netlists. "Long eyes" and "LOS times" are the runs of `make long-eyes`
+and `make los-times` described below.
 
 | Row | Limit | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Transimpedance of TIA and converter at 50 MHz | at least 60 | 66.7 (ff_hot) | 68.9 | 71.1 | dBOhm | extracted | CI |
 | -3 dB bandwidth with 1 pF | at least 350 (stretch 450) | 374 (ss_hot) | 477 | 588 | MHz | extracted | CI |
-| Low-frequency corner of the chain | 300 to 1000 | 373 (ss_hot) | 497 | 660 | kHz | extracted | CI |
+| Low-frequency corner of the chain | 300 to 1000 | 373 (ss_hot) | 496 | 659 | kHz | extracted | CI |
 | Input-referred noise, 1 kHz to 350 MHz | at most 400 (stretch 300) | 279 | 326 | 378 (ff_hot, 1.71 V) | nA rms | extracted | CI |
 | Input noise at the chosen MB width over the sweep's least | at most 1.10 | 1.0000 | 1.0000 | 1.0009 (ff_cold) | | extracted | CI |
-| Output swing at 10 uApp, single-ended, 200 fF | at least 250 | 556 (ff_hot) | 961 | 1136 | mVpp | extracted | CI |
-| Data-dependent jitter, PRBS7 at 10 uApp | at most 0.2 | 0.020 | 0.022 | 0.035 (ss_hot) | UI | extracted | CI |
-| Data-dependent jitter, PRBS7 at 500 uApp | at most 0.2 | 0.054 | 0.072 | 0.083 (ss_hot) | UI | extracted | CI |
+| Output swing at 10 uApp, single-ended, 200 fF | at least 250 | 555 (ff_hot) | 961 | 1136 | mVpp | extracted | CI |
+| Data-dependent jitter, PRBS7 at 10 uApp | at most 0.2 | 0.020 | 0.022 | 0.036 (ss_hot) | UI | extracted | CI |
+| Data-dependent jitter, PRBS7 at 500 uApp | at most 0.2 | 0.058 | 0.073 | 0.083 (ss_hot) | UI | extracted | CI |
 | Bits wrong at the eye centre, 10 and 500 uApp | 0 | 0 | 0 | 0 | bits | extracted | CI |
-| Supply power at 1.8 V and 27 C, 10 and 500 uApp | at most 28 | | 12.3, 12.8 | | mW | extracted | CI |
+| Supply power at 1.8 V and 27 C, 10 and 500 uApp, LOS detector included | at most 28 | | 12.6, 13.1 | | mW | extracted | CI |
 | Residual output offset, 3 sigma of 30 fixed-seed samples, tt | -20 to 20 | -11.9 | | 9.7 | mV | extracted | CI |
 | TIA loop phase margin | at least 45 | 47.8 (ss_cold, 1.89 V) | 57.1 | 63.5 | deg | extracted | CI |
 | RGC booster loop phase margin | at least 45 | 92.5 (ff_cold) | 97.0 | 100.9 | deg | extracted | CI |
-| Offset loop phase margin | at least 45 | 88.3 (ss_hot) | 89.4 | 90.6 | deg | extracted | CI |
+| Offset loop phase margin | at least 45 | 88.2 (ss_hot) | 89.4 | 90.6 | deg | extracted | CI |
 | Settling after a supply ramp from zero | at most 50 | 22.4 | 26.7 | 33.6 (ff_hot) | us | extracted | CI |
 | Least VDS - VDSAT in the signal path, 0 to 500 uA | at least 50 | 67.3 (ss_hot, 1.89 V) | 221 | 309 | mV | extracted | CI |
 | Offset loop gain at 1 Hz | at least 5 | 196 (ff_hot) | 580 | 1401 | | extracted | CI |
-| Model bandwidth against the transistors | at most 10 | 0.65 | 0.65 | 2.50 (ss_hot) | % | model against extracted | CI |
+| Model bandwidth against the transistors | at most 10 | 1.10 | 1.12 | 2.87 (ff_cold) | % | model against extracted | CI |
 | Model bandwidth, `in` to the outputs | at least 300 | 332 (ss_hot) | 408 | 491 | MHz | model | CI |
+| LOS deassert level, rising PRBS7 amplitude | at most 10 | 3.58 | 5.30 | 7.86 (ff_hot) | uApp | schematic, TIA gain from extracted | CI |
+| LOS assert level, falling PRBS7 amplitude | at least 2 | 2.70 (ss_cold) | 3.99 | 5.93 | uApp | schematic, TIA gain from extracted | CI |
+| LOS hysteresis | 1 to 6 | 2.45 | 2.47 | 2.58 | dB | schematic, TIA gain from extracted | CI |
+| LOS deassert level, 30 mismatch samples at tt | at most 10 | 4.07 | | 6.08 | uApp | schematic | CI |
+| LOS assert level, 30 mismatch samples at tt | at least 2 | 2.55 | | 5.09 | uApp | schematic | CI |
+| LOS assert and deassert times, 10 and 500 uApp | at most 100 (goal 10) | 0.008 | 0.009, 0.35 | 2.09 (ss_hot, after 500 uApp) | us | model | LOS times |
 | RGC input resistance at 1 MHz, block alone | at most 30 | 9.6 | 15.3 | 23.7 (ss_hot) | Ohm | extracted | CI, `rgc_core` (tt, ss_hot, ff_cold) |
 | Feedback amplifier open-loop gain at 1 MHz, block alone | at least 26 | 29.4 (ss_hot) | 30.0 | 30.0 | dB | extracted | CI, `rgc_core` (tt, ss_hot, ff_cold) |
 | DRC (KLayout and Magic), LVS of `rgc_input` and `fb_amp` | clean, match | | | | | layout | CI, `rgc_core` |
@@ -153,6 +160,40 @@ The crossings of process and passives that CI leaves out (sf and fs, ss with low
 ff with high R and C) are in [crossings.md](crossings.md), from `make crossings` at
 a2757ff, which has the same circuits. Every row is met there, with at worst 383 nA of
 noise, 373 MHz of bandwidth, 57 mV of headroom and 47.8 degrees of TIA margin.
+
+## Loss of signal
+
+`los` rises when the data at the input falls below the assert level and falls again when
+it rises above the deassert level, about 2.5 dB higher. The detector rectifies the first
+limiting stage's outputs into a filter of about 1 us that charges within tens of
+nanoseconds when data arrives, and compares it with a replica driven by a fixed fraction
+of that stage's swing (the design guide describes it). The levels below are found by the
+`los` bench: a stepped PRBS7 with the filter node held at the comparator's trips, on the
+converter, the limiting stages and the offset loop as schematics, driven at the TIA output
+with the level, gain and output resistance that the chain with the RGC core extracted
+gives at that corner. They are taken from the CI run named under Results.
+
+| Corner | Deassert (uApp) | Assert (uApp) | Hysteresis (dB) | First stage (mVppd per uApp) | Supply current (uA) |
+|---|---|---|---|---|---|
+| tt | 5.30 | 3.99 | 2.47 | 14.2 | 132.8 |
+| ss_cold | 3.58 | 2.70 | 2.45 | 26.1 | 133.8 |
+| ss_hot | 3.78 | 2.81 | 2.58 | 22.9 | 124.0 |
+| ff_cold | 5.49 | 4.11 | 2.50 | 12.2 | 141.1 |
+| ff_hot | 7.86 | 5.93 | 2.45 | 8.1 | 130.6 |
+
+In 30 fixed-seed mismatch samples at tt the deassert level lies between 4.07 and
+6.08 uApp and the assert level between 2.55 and 5.09 uApp.
+
+A transistor run long enough for the filter costs hours a corner, so the times come from
+the model, fitted at each corner from the `los` bench and the detector's own filter
+(`make los-times`, [los_times.md](los_times.md), commit 9699329). From the dark operating
+point the model deasserts within 0.027 us of 10 uApp arriving, and asserts 0.21 to
+0.60 us after 10 uApp stops and 1.1 to 2.1 us after 500 uApp stops, against the project's
+limit of 100 us (goal 10 us). One transistor step at tt (`make los-step`,
+[los_step.md](los_step.md), schematic) took 0.039 us to deassert and 0.138 us to assert.
+With seeded noise alone, sized from the `.noise` figure of the chain, `los` stayed asserted
+for 5 us at tt and ff_hot with no crossing (`make los-noise`, [los_noise.md](los_noise.md),
+schematic).
 
 ## Sensitivity and long eyes
 

@@ -312,6 +312,15 @@ low per block at 400 MHz. They now give the measured magnitude at 400 MHz, which
 the chain, was tried and dropped: at ss_cold and ss_hot its gain there rises by 2 to 3 %
 between 200 and 400 MHz, which one pole cannot follow.
 
+**LOS assert time of the model six times too long.** The first LOS part of the model
+let its envelope decay towards zero, the envelope's level with no signal. The detector's
+`filt` instead decays towards `vss` from an idle level about 0.5 V above it, so it falls
+through the small step between its signal and idle levels on the steep start of its RC
+decay, and the model asserted about six times later than the transistors. The envelope
+now decays by its RC towards `-los_floor`, where `los_floor` is the idle level of `filt`
+over its slope against the input (from two steady input differences on the detector
+alone), so the model rests at zero with no signal and falls as `filt` does.
+
 ## Noise band and long eyes
 
 **Input noise integrated to 316 MHz.** The noise bench and the MB sweep ran `.noise` at
@@ -427,8 +436,8 @@ and the hysteresis row runs at the five corners without mismatch.
 stage's swing but not the chain's gain, which runs from 7.75 mV per uApp at c1 at
 ff_hot to 26.3 at ss_cold (10.6 dB). The levels' centre runs from 3.1 uApp (ss_cold)
 to 6.8 uApp (ff_hot), and the string is sized so that the worst margins are about
-equal: deassert 7.79 uApp at ff_hot (2.2 dB below 10), assert 2.67 uApp at ss_cold
-(2.5 dB above 2). With the first preamp and string the same spread left 0.2 dB at
+equal: deassert 7.86 uApp at ff_hot (2.1 dB below 10), assert 2.70 uApp at ss_cold
+(2.6 dB above 2), in the bench that starts at the TIA output. With the first preamp and string the same spread left 0.2 dB at
 ff_hot (deassert 9.78 uApp).
 
 **Bench time.** The first bench (8 amplitudes, 10 ps step ceiling) took 143 s of CPU
