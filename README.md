@@ -71,23 +71,27 @@ extracted. The `res_noise` row simulates a lone resistor.
 The rows of `signoff/oshtia.toml` hold at the five corners tt (1.8 V, 27 C), ss_cold
 (1.71 V, -40 C, high R and C), ss_hot (1.71 V, 125 C, high R and C), ff_cold (1.89 V,
 -40 C, low R and C) and ff_hot (1.89 V, 125 C, low R and C), and the offset row and the
-two LOS mismatch rows at tt with 30 fixed-seed mismatch samples. The three supply rows run each corner again at 1.71 and
-1.89 V, which covers slow and cold at the high supply and fast and hot at the low one.
+two LOS mismatch rows at tt with 30 fixed-seed mismatch samples. The three supply rows
+run each corner again at 1.71 and 1.89 V, which covers slow and cold at the high supply
+and fast and hot at the low one.
 The two block rows of `signoff/rgc_core.toml` run at tt, ss_hot and ff_cold.
 
 The crossings of process and passives that CI does not run (sf and fs, slow with low R
 and C, fast with high R and C) are in `doc/crossings.md`, written by `make crossings` at
-commit a2757ff, which has the circuits, benches and layout of the run above. Every row is
-met there with the RGC core extracted, with at worst 383 nA of noise, 373 MHz of
-bandwidth, 57 mV of headroom and 47.8 degrees of TIA margin; only the two stretch rows are
+commit 969e874, which has the circuits and layout of the run above, with the `los` bench
+at every crossing too. Every row is met there with the RGC core extracted, with at worst
+379 nA of noise, 373 MHz of bandwidth, 57 mV of headroom, 47.8 degrees of TIA margin and
+LOS levels of 8.25 uApp (deassert) and 2.57 uApp (assert); only the two stretch rows are
 missed. Rows not met, and parts not built yet, are listed in `signoff/pending` with their best
 figure and reason. `make check` prints that list through the sign-off run.
 
 [`doc/datasheet.md`](doc/datasheet.md) gives the design, the pins, the operating conditions,
-every row with its least, typical and greatest figure over the corners, the model's
-sensitivity and long eyes, and the plots. [`doc/design.md`](doc/design.md) is the guide
-for the design team: the devices of the RGC core and the operating points, the layout, the
-benches and how they find devices by their terminals, the model and the planted faults.
+every row with its least, typical and greatest figure over the corners, the LOS levels
+and times, the model's sensitivity and long eyes, and the plots.
+[`doc/design.md`](doc/design.md) is the guide for the design team: the devices of the RGC
+core and the operating points, the LOS detector and how its thresholds are found, the
+layout, the benches and how they find devices by their terminals, the model and the
+planted faults.
 
 ## Use
 

@@ -158,8 +158,10 @@ ss_cold (429 MHz), ff_hot (410 MHz) and ss_hot (374 MHz), and the noise at tt (3
 ss_hot (360 nA), ff_cold (305 nA) and ff_hot (376 nA).
 The crossings of process and passives that CI leaves out (sf and fs, ss with low R and C,
 ff with high R and C) are in [crossings.md](crossings.md), from `make crossings` at
-a2757ff, which has the same circuits. Every row is met there, with at worst 383 nA of
-noise, 373 MHz of bandwidth, 57 mV of headroom and 47.8 degrees of TIA margin.
+969e874, which has the same circuits. Every row is met there, with at worst 379 nA of
+noise, 373 MHz of bandwidth, 57 mV of headroom, 47.8 degrees of TIA margin and LOS
+levels of 8.25 uApp (deassert, ff at 1.71 V and 125 C) and 2.57 uApp (assert, ss at
+1.89 V and -40 C).
 
 ## Loss of signal
 
