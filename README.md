@@ -56,7 +56,7 @@ extracted. The `res_noise` row simulates a lone resistor.
 | LOS assert level, 30 mismatch samples at tt (project row) | at least 2 uApp in each | 2.55 to 5.09 | 2.55, sample 29 | schematic, TIA gain from the nominal chain | met |
 | LOS assert and deassert times, 0 to 10 uApp and back and 500 uApp to dark, from `make los-times` at 9699329 (no row) | at most 100 us (goal 10) | 0.009, 0.35 | 2.09 us, ss_hot after 500 uApp | model | met |
 | LOS with seeded noise alone, from `make los-noise` at 9699329 (no row) | stays asserted | no toggle | no toggle at tt and ff_hot | schematic, noise from `.noise` of core extracted | met |
-| Sensitivity at a bit error ratio of 1e-12, from `make long-eyes` at 77c3b00 (estimate, no row) | | 6.22 uApp | 7.25 uApp, ff_hot | model ISI, `.noise` of core extracted | |
+| Sensitivity at a bit error ratio of 1e-12, from `make long-eyes` at 91338f1 (estimate, no row) | | 6.23 uApp | 7.25 uApp, ff_hot | model ISI, `.noise` of core extracted | |
 | Planted faults, each turning its item failing | 4 | | | | all caught |
 | Least VDS - VDSAT, 0 to 500 uA (project row) | at least 50 mV | 221 | 67, ss_cold | core extracted | met |
 | The same at 1.71 and 1.89 V (project row) | at least 50 mV | 166, 210 | 67, ss_hot at 1.89 V | core extracted | met |

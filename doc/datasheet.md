@@ -151,7 +151,7 @@ and `make los-times` described below.
 | RGC input resistance at 1 MHz, block alone | at most 30 | 9.6 | 15.3 | 23.7 (ss_hot) | Ohm | extracted | CI, `rgc_core` (tt, ss_hot, ff_cold) |
 | Feedback amplifier open-loop gain at 1 MHz, block alone | at least 26 | 29.4 (ss_hot) | 30.0 | 30.0 | dB | extracted | CI, `rgc_core` (tt, ss_hot, ff_cold) |
 | DRC (KLayout and Magic), LVS of `rgc_input` and `fb_amp` | clean, match | | | | | layout | CI, `rgc_core` |
-| Sensitivity at a bit error ratio of 1e-12 (estimate) | | 5.37 (ss_cold) | 6.22 | 7.25 (ff_hot) | uApp | model ISI, `.noise` of extracted | long eyes |
+| Sensitivity at a bit error ratio of 1e-12 (estimate) | | 5.39 (ss_cold) | 6.23 | 7.25 (ff_hot) | uApp | model ISI, `.noise` of extracted | long eyes |
 
 Every row is met. The stretch rows, which gate nothing, are missed: the bandwidth at
 ss_cold (429 MHz), ff_hot (410 MHz) and ss_hot (374 MHz), and the noise at tt (326 nA),
@@ -201,7 +201,7 @@ schematic).
 
 The Verilog-A model, fitted at each corner from the block benches with the RGC core
 extracted, runs the records that are too long for the transistor chain (`make long-eyes`,
-written to [long_eyes.md](long_eyes.md) at commit 77c3b00). The sensitivity for a bit
+written to [long_eyes.md](long_eyes.md) at commit 91338f1). The sensitivity for a bit
 error ratio of 1e-12 is the input swing at which the eye opening, referred to the input,
 is 2 Q = 14.06 times the input noise. The opening is that of a PRBS15 eye in the linear
 range of the model, as a fraction of the swing without ISI, and the noise is the `.noise`
@@ -210,11 +210,11 @@ transients are noiseless.
 
 | Corner | Input noise (nA rms) | Linear eye opening | Sensitivity (uApp) |
 |---|---|---|---|
-| tt | 325.7 | 0.736 | 6.22 |
-| ss_cold | 278.9 | 0.730 | 5.37 |
-| ss_hot | 360.2 | 0.710 | 7.13 |
-| ff_cold | 304.5 | 0.697 | 6.14 |
-| ff_hot | 376.4 | 0.730 | 7.25 |
+| tt | 325.8 | 0.736 | 6.23 |
+| ss_cold | 279.2 | 0.729 | 5.39 |
+| ss_hot | 360.6 | 0.710 | 7.14 |
+| ff_cold | 304.4 | 0.697 | 6.14 |
+| ff_hot | 376.3 | 0.730 | 7.25 |
 
 The long eyes of the model ran at tt and at ff_hot, the corner of the worst sensitivity,
 with no wrong bit in any of them:
@@ -236,7 +236,10 @@ than the transistor chain (0.021 UI against 0.072 UI for PRBS7 at tt).
 ## Curves
 
 The plots are made by `make plots` (`tools/plots.py`) from fresh runs of the benches. The
-ones below were written at commit 77c3b00. Every curve is the transistor chain with the
+ones below were written at commit 77c3b00, before the LOS detector was added, and were not
+made again since. The detector loads the first limiting stage, after the converter output
+where the transimpedance, noise and MB curves are taken, and the CI run moved the eye's
+figures at tt by at most 0.001 UI and 0.1 mV. Every curve is the transistor chain with the
 RGC core extracted, at tt unless the legend names ss_hot.
 
 ![Transimpedance of TIA and converter against frequency at tt and ss_hot](plot_transimpedance.png)

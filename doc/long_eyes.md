@@ -1,6 +1,6 @@
 # Long eyes and sensitivity of the model
 
-Written by `make long-eyes` (model/long_eyes.tcl) at commit 77c3b00 on 2026-12-21, in 15 minutes. Do not edit.
+Written by `make long-eyes` (model/long_eyes.tcl) at commit 91338f1 on 2026-12-21, in 22 minutes. Do not edit.
 
 At each locked corner the model bench fits the Verilog-A model from the block benches, with the RGC core extracted from its layout, and the noise bench gives the input-referred noise of the transistors (1 kHz to 350 MHz, RGC core extracted). The model then runs long PRBS eyes through the photodiode of the board (1 pF, 100 ps edges, 500 Mb/s) into 200 fF per output. The noise is a `.noise` estimate of the transistors, and every transient here is noiseless.
 
@@ -10,11 +10,11 @@ The sensitivity is the photocurrent swing at which the eye opening, referred to 
 
 | Corner | Model bandwidth, in to outputs (MHz) | Transistors, the same (MHz) | Input noise (nA rms) | Transimpedance at 50 MHz (kOhm) | Linear eye opening | Sensitivity (uApp) |
 |---|---|---|---|---|---|---|
-| tt | 408.3 | 410.9 | 325.7 | 346.8 | 0.736 | 6.22 |
-| ss_cold | 387.2 | 390.3 | 278.9 | 958.3 | 0.730 | 5.37 |
-| ss_hot | 332.4 | 340.9 | 360.2 | 692.5 | 0.710 | 7.13 |
-| ff_cold | 490.7 | 486.7 | 304.5 | 315.5 | 0.697 | 6.14 |
-| ff_hot | 360.2 | 354.9 | 376.4 | 107.2 | 0.730 | 7.25 |
+| tt | 408.5 | 404 | 325.8 | 346.8 | 0.736 | 6.23 |
+| ss_cold | 379.1 | 383.3 | 279.2 | 976.0 | 0.729 | 5.39 |
+| ss_hot | 332.4 | 336.7 | 360.6 | 692.5 | 0.710 | 7.14 |
+| ff_cold | 490.7 | 477 | 304.4 | 315.5 | 0.697 | 6.14 |
+| ff_hot | 360.2 | 350.4 | 376.3 | 107.2 | 0.730 | 7.25 |
 
 The worst sensitivity is at ff_hot, so the long eyes run there and at tt.
 
@@ -28,7 +28,7 @@ PRBS7 runs over 64 periods after a lead of two, and PRBS15 over one whole period
 | ff_hot | prbs7 | 500 | 8128 | 0 | 1769.0 | 890.3 | 0.026 |
 | ff_hot | prbs15 | 10 | 32767 | 0 | 731.7 | 598.6 | 0.169 |
 | ff_hot | prbs15 | 500 | 32767 | 0 | 1761.4 | 890.4 | 0.145 |
-| tt | prbs7 | 10 | 8128 | 0 | 1808.0 | 937.2 | 0.027 |
+| tt | prbs7 | 10 | 8128 | 0 | 1808.0 | 937.3 | 0.027 |
 | tt | prbs7 | 500 | 8128 | 0 | 1926.1 | 977.8 | 0.021 |
 | tt | prbs15 | 10 | 32767 | 0 | 1675.0 | 954.6 | 0.139 |
 | tt | prbs15 | 500 | 32767 | 0 | 1914.0 | 977.8 | 0.122 |
