@@ -238,9 +238,10 @@ than the transistor chain (0.021 UI against 0.072 UI for PRBS7 at tt).
 The plots are made by `make plots` (`tools/plots.py`) from fresh runs of the benches. The
 ones below were written at commit 77c3b00, before the LOS detector was added, and were not
 made again since. The detector loads the first limiting stage, after the converter output
-where the transimpedance, noise and MB curves are taken, and the CI run moved the eye's
-figures at tt by at most 0.001 UI and 0.1 mV. Every curve is the transistor chain with the
-RGC core extracted, at tt unless the legend names ss_hot.
+where the transimpedance, noise and MB curves are taken. Against the eye runs with the
+same circuits as 77c3b00, the CI run at tt moved the eye by at most 0.001 UI of jitter
+and 1 mV of height and swing. Every curve is the transistor chain with the RGC core
+extracted, at tt unless the legend names ss_hot.
 
 ![Transimpedance of TIA and converter against frequency at tt and ss_hot](plot_transimpedance.png)
 
