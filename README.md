@@ -22,8 +22,9 @@ and from -40 to 125 C.
 ## Results
 
 Figures of the full sign-off run that `make check` makes, run by `.ci/run` from a fresh
-clone of commit 9bdf670 with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
-for `signoff/oshtia.toml` and for `signoff/rgc_core.toml`. Every chain figure comes from
+clone of commit cd7e1ec with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
+for `signoff/oshtia.toml` and for `signoff/rgc_core.toml`, with 369 tcltest cases
+passed, and every figure was the same as in an earlier run at 9bdf670. Every chain figure comes from
 the transistor chain with the RGC core (`rgc_input`, `fb_amp`) extracted from its layout
 and the other blocks, the LOS detector among them, as schematics with junction areas and
 estimated wire loads. signoff labels such a row "met on the schematic", because part of
@@ -111,13 +112,15 @@ planted faults.
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
 With the RGC core extracted, the chain netlist holds about 770 device instances, one for
-each drawn finger, and one `eye` transient takes several minutes (8 at tt while the
-machine was shared). The run named under Results took 18 min 55 s of wall time from a
-fresh clone on this machine's eight cores, with nothing beside it. An earlier run at
-90e6890 gave the same figures in 25 min 34 s with `make crossings` beside it.
-`make crossings` took 102 minutes on two cores, 9 to 14 minutes a crossing, with CI and the
-long eyes beside it.
-`make long-eyes` takes about 15 minutes on two cores and `make plots` about 15.
+each drawn finger. One `eye` transient takes about 1.5 minutes of CPU at a 50 ps step
+ceiling with KLU, against 7 minutes at the 10 ps ceiling it had before
+(`doc/design_notes.md`, Eye transient time), and one `los` run about 80 s. The run named
+under Results took 25 min 22 s of wall time from a fresh clone on this machine's eight
+cores, with the last four minutes of `make long-eyes` (one core) beside it at the start.
+The run at 9bdf670 took 31 min 37 s with `make crossings` (two cores) beside it
+throughout. `make crossings` took 75 minutes on two cores, 6 to 11 minutes a crossing,
+with CI beside it for half of that. `make long-eyes` takes about 22 minutes on two cores,
+`make los-times` 8, `make los-step` 7, `make los-noise` 5, and `make plots` about 15.
 
 The project needs these tools on the machine: `signoff`, the sign-off command, whose
 last line is the verdict (only `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that

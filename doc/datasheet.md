@@ -111,7 +111,8 @@ supply rows run every corner again at 1.71 and 1.89 V.
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` at commit 9bdf670 on 2026-12-21, from
+The figures come from the sign-off run of `.ci/run` at commit cd7e1ec on 2026-12-21 (the same
+figures as an earlier run at 9bdf670), from
 a fresh clone with an empty HOME (verdict SIGNOFF PASS for `signoff/oshtia.toml` and
 `signoff/rgc_core.toml`), marked CI in the table, unless the table names another run. Min
 and max are taken over the five corners (and, for the supply rows, over both supply ends

@@ -418,15 +418,16 @@ lines say that it is a deliberate test bug, applied by signoff to a copy of the 
 |---|---|---|---|---|
 | `la_neutralization_same_side` | the limiting stage's neutralization capacitors go to the same-side outputs and add Miller capacitance | `signoff/oshtia.toml` | `spec:model_bw` | a separate run of `model` at ss_hot: 168.5 MHz for the model, 142.4 MHz for the chain |
 | `offset_loop_inputs_swapped` | the offset loop senses `outn` and `outp` the wrong way round, so its feedback is positive | `signoff/oshtia.toml` | `spec:offset_loop_gain` | a separate run of `offset` at tt: loop gain 0.0005, output offset -977 mV |
-| `los_hysteresis_step_long` | the hysteresis step of the LOS replica string is drawn 5 um long instead of 0.5 um | `signoff/oshtia.toml` | `spec:los_hysteresis` | a separate run of `los` on a patched copy at the five corners: 6.30 to 7.10 dB against at most 6 |
+| `los_hysteresis_step_long` | the hysteresis step of the LOS replica string is drawn 5 um long instead of 0.5 um | `signoff/oshtia.toml` | `spec:los_hysteresis` | a separate run of `los` on a patched copy at the five corners, with the block deck of that time: 6.30 to 7.10 dB against at most 6 |
 | `m1_well_tap_to_vss` | the tap of M1's p-well is tied to `vss` instead of `in` in the layout script | `signoff/rgc_core.toml` | `lvs` | a separate run of `signoff run signoff/rgc_core.toml --only faults`: passed (LVS of `rgc_input` fails on M1's body) |
 
 In the run named under Results in the [README](../README.md#results), every fault turned
-its item failing (the `faults` check passed 2 of 2 in `signoff/oshtia.toml` and 1 of 1 in
-`signoff/rgc_core.toml`).
+its item failing (the `faults` check passed 3 of 3 in `signoff/oshtia.toml` and 1 of 1 in
+`signoff/rgc_core.toml`). There the LOS fault read 6.29 to 7.15 dB of hysteresis over the
+five corners.
 The first fault reaches the model because the fit reads the changed stage, and the
-model's own row fails with it. In that run the model also missed its agreement row, by
-18 % at ss_hot.
+model's own row fails with it (168.5 to 288.6 MHz over the corners). In that run the model
+also missed its agreement row, by 20 % at ss_hot.
 
 ## Layout of the repository
 
