@@ -336,11 +336,11 @@ with the RGC core extracted:
 
 | Corner | `model_bw_mhz` | `chain_bw_mhz` | `bw_error_pct` | `model_lf_khz` | `chain_lf_khz` |
 |---|---|---|---|---|---|
-| tt | 408.3 | 410.9 | 0.65 | 489.5 | 495.6 |
-| ss_cold | 387.2 | 390.3 | 0.80 | 426.6 | 448.6 |
-| ss_hot | 332.4 | 340.9 | 2.50 | 380.5 | 372.1 |
-| ff_cold | 490.7 | 486.7 | 0.83 | 652.1 | 658.2 |
-| ff_hot | 360.2 | 354.9 | 1.51 | 589.5 | 593.7 |
+| tt | 408.5 | 404.0 | 1.12 | 489.5 | 495.0 |
+| ss_cold | 379.1 | 383.3 | 1.10 | 426.6 | 447.9 |
+| ss_hot | 332.4 | 336.7 | 1.29 | 380.5 | 371.6 |
+| ff_cold | 490.7 | 477.0 | 2.87 | 652.1 | 657.6 |
+| ff_hot | 360.2 | 350.4 | 2.80 | 589.5 | 593.1 |
 
 The LOS part is fitted last, because it leaves the figures above as they are. Its
 envelope stands for the detector's `filt` node, in volts of stage 1's differential output.
@@ -387,7 +387,7 @@ The locked row `model_bandwidth` holds `bw_error_pct` to 10 %. The project row `
 holds the model's own bandwidth to at least 300 MHz, so that a circuit fault that the fit
 takes into the model still shows. It is taken from `in` to the outputs, so it sits below the
 specification's `bandwidth` row at the converter output: at ss_hot the transistor chain
-reads 341 MHz there against 374 MHz at the converter, because the last stage's 1.05 kOhm
+reads 337 MHz there against 374 MHz at the converter, because the last stage's 1.05 kOhm
 output resistance and the 200 fF load add a pole near 500 MHz. One `model` run takes about
 65 s of CPU at tt here, 40 s of it in the LOS part, most of that in the block transient of
 `tools/los.tcl`.
