@@ -188,7 +188,7 @@ extracted netlists, and a missing layout fails the run.
 
 The benches are plain ngspice decks in `benches/`. Each includes `cells/oshtia_rx.spice`,
 the board (`board.inc`: the 1 pF photodiode with its shunt resistance and bias, the
-reference pad and the 200 fF loads) and a supply with its bond-wire resistance.
+reference pad, the 200 fF loads and 100 fF on `los`) and a supply with its bond-wire resistance.
 The photocurrent flows into the input, and every bench starts from the operating point at
 the mean photocurrent.
 
