@@ -117,8 +117,9 @@ ceiling with KLU, against 7 minutes at the 10 ps ceiling it had before
 (`doc/design_notes.md`, Eye transient time), and one `los` run about 80 s. The run named
 under Results took 25 min 22 s of wall time from a fresh clone on this machine's eight
 cores, with the last four minutes of `make long-eyes` (one core) beside it at the start.
-The run at 9bdf670 took 31 min 37 s with `make crossings` (two cores) beside it
-throughout. `make crossings` took 75 minutes on two cores, 6 to 11 minutes a crossing,
+A run at 5ff2ab3, which changed only documents and a comment since, took 26 min 44 s
+with nothing beside it and gave the same verdicts and figures. The run at 9bdf670 took
+31 min 37 s with `make crossings` (two cores) beside it throughout. `make crossings` took 75 minutes on two cores, 6 to 11 minutes a crossing,
 with CI beside it for half of that. `make long-eyes` takes about 22 minutes on two cores,
 `make los-times` 8, `make los-step` 7, `make los-noise` 5, and `make plots` about 15.
 
