@@ -653,12 +653,7 @@ proc los::measure {dir header netlist {vdd ""}} {
     dict set result assert_uapp $assert
     dict set result hyst_db [hysteresis $deassert $assert]
     dict set result c1_mvppd_per_uapp [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
-    dict set result tia_gain_v_per_a $tia_gain_v_per_a
-    dict set result tia_level_v $tia_level_v
-    dict set result tia_rout_ohm $tia_rout_ohm
-    dict set result conv_gain_v_per_a $conv_gain_v_per_a
-    dict set result conv_cm_v $conv_cm_v
-    dict set result conv_rout_ohm $conv_rout_ohm
+    set result [dict merge $result $chain]
     dict set result los_ua [expr {1e6 * $supply}]
     dict set result levels $levels
     dict set result upper_na [lmap value $upper_means {expr {1e9 * $value}}]
