@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus model stimulus-check check test signoff eye chan-eye dual-eye crossings long-eyes los-times los-step los-noise layout layout-png plots clean
+.PHONY: all stimulus model stimulus-check check test signoff eye chan-eye dual-eye ripple crossings long-eyes los-times los-step los-noise layout layout-png plots clean
 
 all: stimulus model
 
@@ -89,6 +89,14 @@ chan-eye: all $(LAYOUT_GDS)
 # one channel's eye with the other running, on the drawn pair, outside CI
 dual-eye: all $(LAYOUT_GDS)
 	tclsh tools/eye_record.tcl dual build/dual_eye doc/dual_eye.md
+
+# the channel's eye with a sine on the board's supply and after a supply step,
+# at the five corners, outside CI; both records are written before a failure stops
+ripple: all $(LAYOUT_GDS)
+	status=0; \
+	tclsh tools/eye_record.tcl ripple build/ripple doc/ripple.md || status=1; \
+	tclsh tools/eye_record.tcl step build/supply_step doc/supply_step.md || status=1; \
+	exit $$status
 
 # every block's short benches at the crossings of the specified ranges, outside CI
 crossings: all $(LAYOUT_GDS)

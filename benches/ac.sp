@@ -4,11 +4,11 @@ oshtia ac: transimpedance, bandwidth and low corner of the chain
 .include supply.inc
 
 * mean light of a 10 uApp signal
-ipd vpd in dc 5u ac 1
+ipd pdbias in dc 5u ac 1
 
 * current meter between the board and the receiver pin, for the input impedance
 vrin in pin dc 0
-xdut pin outp outn los iref vdd vss oshtia_rx
+xdut pin pdbias outp outn los iref vdd vss oshtia_rx
 
 .control
 ac dec 40 10k 5g
@@ -66,21 +66,51 @@ wrdata ac.dat zdb rin
 set z50 = "$&z50_dbohm"
 alter @ipd[acmag] = 0
 alter @vsup[acmag] = 1
-ac dec 40 1meg 400meg
+ac dec 40 10k 400meg
 let sens = 1e3 * mag((v(xdut.xcore.c0p) - v(xdut.xcore.c0n)) / (v(vdd) - v(vss))) / 10^($z50 / 20)
+meas ac supply_100k_ua_per_mv find sens at=100e3
 meas ac supply_1m_ua_per_mv find sens at=1e6
 meas ac supply_10m_ua_per_mv find sens at=10e6
 meas ac supply_100m_ua_per_mv find sens at=100e6
 meas ac supply_350m_ua_per_mv find sens at=350e6
-* the grid's points up to 350 MHz, which the figure at 350 MHz interpolates to
-let supply_max_ua_per_mv = vecmax(sens * (real(frequency) le 350e6))
+* the grid's points from 1 to 350 MHz, which the figures at both ends
+* interpolate to
+let band = (real(frequency) ge 1e6) * (real(frequency) le 350e6)
+let supply_max_ua_per_mv = vecmax(sens * band)
+if supply_1m_ua_per_mv > supply_max_ua_per_mv
+  let supply_max_ua_per_mv = supply_1m_ua_per_mv
+end
 if supply_350m_ua_per_mv > supply_max_ua_per_mv
   let supply_max_ua_per_mv = supply_350m_ua_per_mv
 end
+echo "supply_100k_ua_per_mv = $&supply_100k_ua_per_mv"
 echo "supply_1m_ua_per_mv = $&supply_1m_ua_per_mv"
 echo "supply_10m_ua_per_mv = $&supply_10m_ua_per_mv"
 echo "supply_100m_ua_per_mv = $&supply_100m_ua_per_mv"
 echo "supply_350m_ua_per_mv = $&supply_350m_ua_per_mv"
 echo "supply_max_ua_per_mv = $&supply_max_ua_per_mv"
+
+* supply gains along the path, each against the chip's vdd - vss
+let vchip = v(vdd) - v(vss)
+let gain_x = mag((v(xdut.x) - v(vss)) / vchip)
+let gain_tia = mag((v(xdut.xcore.tia_out) - v(vss)) / vchip)
+let gain_in = mag((v(pin) - v(vss)) / vchip)
+let gain_conv = mag((v(xdut.xcore.c0p) - v(xdut.xcore.c0n)) / vchip)
+meas ac supply_x_1m find gain_x at=1e6
+meas ac supply_x_10m find gain_x at=10e6
+meas ac supply_x_100m find gain_x at=100e6
+meas ac supply_x_250m find gain_x at=250e6
+meas ac supply_tia_1m find gain_tia at=1e6
+meas ac supply_tia_10m find gain_tia at=10e6
+meas ac supply_tia_100m find gain_tia at=100e6
+meas ac supply_tia_250m find gain_tia at=250e6
+meas ac supply_in_1m find gain_in at=1e6
+meas ac supply_in_10m find gain_in at=10e6
+meas ac supply_in_100m find gain_in at=100e6
+meas ac supply_in_250m find gain_in at=250e6
+meas ac supply_conv_1m find gain_conv at=1e6
+meas ac supply_conv_10m find gain_conv at=10e6
+meas ac supply_conv_100m find gain_conv at=100e6
+meas ac supply_conv_250m find gain_conv at=250e6
 .endc
 .end

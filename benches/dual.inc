@@ -1,14 +1,12 @@
 * board around two channels: photodiodes, reference pads, los pins and pads
 .include pad_load.inc
 
-* photodiode bias, apart so that photocurrent is not counted as supply power
-vpdbias vpd 0 {vdd}
-
-* photodiodes, cathodes on vpd: 1 pF, 100 MOhm shunt
-cpd1 in1 0 1p
-rpd1 vpd in1 100meg
-cpd2 in2 0 1p
-rpd2 vpd in2 100meg
+* photodiodes, cathodes on the chip's pdbias pins: 1 pF,
+* 100 MOhm shunt
+cpd1 in1 pdbias1 1p
+rpd1 pdbias1 in1 100meg
+cpd2 in2 pdbias2 1p
+rpd2 pdbias2 in2 100meg
 
 * reference current pads; supply.inc feeds iref, the second channel has its own
 cref1 iref 0 0.5p

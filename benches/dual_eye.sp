@@ -9,9 +9,9 @@ oshtia dual_eye: one channel's eye with the other running, on shared supply pins
 * channel 2 is the victim; channel 1's PRBS7 runs 64 bits behind it
 xvictim_bits vbits 0 prbs7_pattern
 xaggressor_bits abits 0 prbs7_pattern delay=128n
-gpd2 vpd in2 vbits 0 {victim}
-gpd1 vpd in1 abits 0 {aggressor}
-xdut in1 in2 padp1 padn1 padp2 padn2 los1 los2 iref iref2 vdd vss oshtia_dual
+gpd2 pdbias2 in2 vbits 0 {victim}
+gpd1 pdbias1 in1 abits 0 {aggressor}
+xdut in1 in2 pdbias1 pdbias2 padp1 padn1 padp2 padn2 los1 los2 iref iref2 vdd vss oshtia_dual
 
 .options klu
 

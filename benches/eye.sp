@@ -7,8 +7,8 @@ oshtia eye: PRBS7 at 500 Mb/s through the whole chain
 
 * light: ipp times the 0 to 1 pattern, mean ipp/2 at the operating point
 xpattern bits 0 prbs7_pattern
-gpd vpd in bits 0 {ipp}
-xdut in outp outn los iref vdd vss oshtia_rx
+gpd pdbias in bits 0 {ipp}
+xdut in pdbias outp outn los iref vdd vss oshtia_rx
 
 * The 50 ps step ceiling and KLU keep every eye figure within 0.2 % and 0.002 UI
 * of a run at a 10 ps ceiling (tt and ss_hot), in a quarter of its CPU time.

@@ -3,14 +3,14 @@ oshtia headroom: least VDS - VDSAT in the signal path, dark to full light
 .include board.inc
 .include supply.inc
 
-ipd vpd in dc 0
-xdut in outp outn los iref vdd vss oshtia_rx
+ipd pdbias in dc 0
+xdut in pdbias outp outn los iref vdd vss oshtia_rx
 
 .control
 * every finger of the signal path, found by its terminals in tools/headroom.tcl
 .include headroom_devices.inc
 
-save v(in) v(xdut.gate) v(xdut.x) v(xdut.xcore.tia_out) v(xdut.xcore.c0p)
+save v(in) v(pdbias) v(xdut.gate) v(xdut.x) v(xdut.xcore.tia_out) v(xdut.xcore.c0p)
 foreach device $devices
   save @m.xdut.xcore.{$device}[vds] @m.xdut.xcore.{$device}[vdsat]
 end
@@ -32,6 +32,10 @@ foreach device $devices
 end
 let margin_mv = 1000 * margin
 echo "margin_mv = $&margin_mv"
+
+* the photodiode's least reverse bias, its cathode fed through pd_filter
+let pd_bias_mv = 1000 * vecmin(v(pdbias) - v(in))
+echo "pd_bias_mv = $&pd_bias_mv"
 
 * operating points for the datasheet, dark and at 500 uA
 let node_in = v(in)

@@ -4,8 +4,8 @@ oshtia loops: phase margins of the rgc, tia and offset loops by Tian probes
 .include supply.inc
 .param vac_rgc=0 iac_rgc=0 vac_tia=0 iac_tia=0 vac_os=0 iac_os=0 light=5u
 
-ipd vpd in dc {light}
-xdut in outp outn los iref in boost gate fb x os_corrp os_corrn corrp corrn nbias vdd vss oshtia_core
+ipd pdbias in dc {light}
+xdut in pdbias outp outn los iref in boost gate fb x os_corrp os_corrn corrp corrn nbias vdd vss oshtia_core
 
 * probes: series source from the driving side, shunt current into it
 vrgc boost gate dc 0 ac {vac_rgc}
@@ -20,6 +20,8 @@ iosp vss os_corrp dc 0 ac {iac_os}
 iosn vss os_corrn dc 0 ac {iac_os} 180
 
 .control
+* the sourced scripts do not see $ROOT, which signoff writes into the deck
+set benches = "$ROOT/benches"
 let pm_rgc = 360
 let pm_tia = 360
 let pm_os = 360
@@ -42,7 +44,7 @@ foreach light 5u 250u
   let t = -1 / (1 - 1 / (2 * ({$first}.i1 * v(boost) - {$first}.v1 * i(vrgc)) + {$first}.v1 + i(vrgc)))
   let mag = db(t)
   let ph = 180 * cph(t) / pi
-  source $ROOT/benches/margin.ctl
+  source $benches/margin.ctl
   let pm = margin
   let low = mag[0]
   echo "rgc loop at $light: dc gain $&low dB, least margin $&pm deg at $&margin_hz Hz"
@@ -52,27 +54,7 @@ foreach light 5u 250u
   alterparam iac_rgc=0
 
   * tia loop
-  alterparam vac_tia=1
-  reset
-  ac dec 20 1 20g
-  let v1 = v(fb)
-  let i1 = i(vtia)
-  set first = $curplot
-  alterparam vac_tia=0
-  alterparam iac_tia=1
-  reset
-  ac dec 20 1 20g
-  let t = -1 / (1 - 1 / (2 * ({$first}.i1 * v(fb) - {$first}.v1 * i(vtia)) + {$first}.v1 + i(vtia)))
-  let mag = db(t)
-  let ph = 180 * cph(t) / pi
-  source $ROOT/benches/margin.ctl
-  let pm = margin
-  let low = mag[0]
-  echo "tia loop at $light: dc gain $&low dB, least margin $&pm deg at $&margin_hz Hz"
-  if pm < pm_tia
-    let pm_tia = pm
-  end
-  alterparam iac_tia=0
+  source $benches/tia_probe.ctl
 
   * offset loop, differential half quantities
   alterparam vac_os=1
@@ -90,7 +72,7 @@ foreach light 5u 250u
   let t = -1 / (1 - 1 / (2 * ({$first}.i1 * v2 - {$first}.v1 * i2) + {$first}.v1 + i2))
   let mag = db(t)
   let ph = 180 * cph(t) / pi
-  source $ROOT/benches/margin.ctl
+  source $benches/margin.ctl
   let pm = margin
   let low = mag[0]
   echo "offset loop at $light: gain at 1 Hz $&low dB, least margin $&pm deg at $&margin_hz Hz"

@@ -4,8 +4,8 @@ oshtia noise: input-referred noise of the tia and converter
 .include supply.inc
 
 * mean light of a 10 uApp signal
-ipd vpd in dc 5u ac 1
-xdut in outp outn los iref vdd vss oshtia_rx
+ipd pdbias in dc 5u ac 1
+xdut in pdbias outp outn los iref vdd vss oshtia_rx
 
 .control
 ac lin 1 50e6 50e6

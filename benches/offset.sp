@@ -5,8 +5,8 @@ oshtia offset: residual output offset with the offset loop closed
 .param vac_os=0 iac_os=0
 
 * dark input, so that only mismatch moves the output
-ipd vpd in dc 0
-xdut in outp outn los iref in gate gate x x os_corrp os_corrn corrp corrn nbias vdd vss oshtia_core
+ipd pdbias in dc 0
+xdut in pdbias outp outn los iref in gate gate x x os_corrp os_corrn corrp corrn nbias vdd vss oshtia_core
 
 * offset loop probes, shorts at dc
 vosp os_corrp corrp dc 0 ac {vac_os}

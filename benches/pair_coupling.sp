@@ -5,17 +5,22 @@ oshtia pair_coupling: crosstalk between the two drawn RGC cores
 .include ../cells/rgc_pair.spice
 .include ../cells/s2d.spice
 .include ../cells/decap.spice
+.include ../cells/pd_filter.spice
 .include supply.inc
 .param drive1=1 drive2=0
 
-* photodiodes at the mean light of a 10 uApp signal, 1 pF and 100 MOhm each
-vpdbias vpd 0 {vdd}
-ipd1 vpd in1 dc 5u ac {drive1}
-ipd2 vpd in2 dc 5u ac {drive2}
-cpd1 in1 0 1p
-rpd1 vpd in1 100meg
-cpd2 in2 0 1p
-rpd2 vpd in2 100meg
+* photodiodes at the mean light of a 10 uApp signal, 1 pF and 100 MOhm each,
+* cathodes on each channel's filtered pdbias
+ipd1 pdbias1 in1 dc 5u ac {drive1}
+ipd2 pdbias2 in2 dc 5u ac {drive2}
+cpd1 in1 pdbias1 1p
+rpd1 pdbias1 in1 100meg
+cpd2 in2 pdbias2 1p
+rpd2 pdbias2 in2 100meg
+xpdf1 pdbias1 vdd vss pd_filter
+xpdf2 pdbias2 vdd vss pd_filter
+cw_pdbias1 pdbias1 vss 30f
+cw_pdbias2 pdbias2 vss 30f
 
 * a bias cell and 50 uA for each channel, channel 1's reference from supply.inc
 iref2 vdd iref2 50u

@@ -2,12 +2,13 @@ oshtia rgc_rin: low-frequency input resistance of the RGC stage alone
 .include ../cells/bias.spice
 .include ../cells/decap.spice
 .include ../cells/rgc_input.spice
+.include ../cells/pd_filter.spice
 .include supply.inc
 
-* photodiode, dark, and the test current
-cpd in 0 1p
-rpd vpd in 100meg
-vpdbias vpd 0 {vdd}
+* photodiode, dark, on its filtered cathode supply, and the test current
+cpd in pdbias 1p
+rpd pdbias in 100meg
+xpdf pdbias vdd vss pd_filter
 itest 0 in dc 0 ac 1
 
 * X held at its level in the closed TIA, through the feedback resistor's value

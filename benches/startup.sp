@@ -12,12 +12,14 @@ xdecap vdd vss decap
 iref vdd iref pwl(0 0 10u 50u)
 
 * dc light of a 10 uApp signal's mean, no data
-ipd vpd in pwl(0 0 10u 5u)
-xdut in outp outn los iref vdd vss oshtia_rx
+ipd pdbias in pwl(0 0 10u 5u)
+xdut in pdbias outp outn los iref vdd vss oshtia_rx
+
+.options klu
 
 .control
 save v(outp) v(outn) v(xdut.xcore.tia_out) v(xdut.corrp) v(xdut.corrn)
-tran 20n 300u 0 20n
+tran 20n 150u 0 20n
 
 * a signal settles once it stays within 5 mV of its final value
 let out = v(outp) - v(outn)

@@ -23,17 +23,19 @@ xm3q gk g3 vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=21 ad=15.95 as=15.95 
 xm3kd gk gk vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 0.8 uA/um
 
 * M3P bias
-* Keep the g3p time constant (xrb, xcac) below 1 us, so that g3p settles well inside
-* the start-up limit after a supply ramp.
+* M3P's supply term follows the g3p high-pass (xrb with xcac and the M3P gate), and
+* the converter's reference cancels it only where it is flat. RB of 110 kOhm holds
+* the residual at 1 MHz near 0.1 uA/mV; 220 kOhm or more leaves g3p so far behind
+* g3 after a supply ramp that the outputs settle in 46 us or more at ff_hot.
 xm3n g3 nbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 70 uA copy of nbias
 xm3m g3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.35 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ master
-xrb g3 g3p vss sky130_fd_pr__res_high_po w=0.35 l=54.3 $ 55 kOhm
+xrb g3 g3p vss sky130_fd_pr__res_high_po w=0.35 l=108.6 $ 110 kOhm, four rows as drawn
 
 * dominant pole, zero near the X pole
-xrz n3 nc vss sky130_fd_pr__res_high_po w=5.73 l=1.2 $ 140 Ohm, zero placed for the extracted n2 and out loads
-* An nfet with its gate on vdd stays inverted at every corner. A pfet from n3 to vdd
-* sits at its threshold at ss_cold, where n3 is highest.
-xcc nc vdd nc vss sky130_fd_pr__nfet_01v8 w=97 l=2 nf=10 ad=14.06 as=16.88 pd=99.9 ps=119.9 $ about 1.45 pF, for 45 deg or more at ss, 1.89 V, -40 C with the core extracted
+xrz n3 nc vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ 200 Ohm, zero placed for the extracted n2 and out loads
+* The compensation capacitor returns to vss. On vdd it put jwCc times the supply
+* into n3, which the loop passed to the TIA output.
+xcc nc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.68 pF, for 45 deg or more at ss, 1.89 V, -40 C with the core extracted
 
 * output follower
 * PMOS so that the output can sit at X, inside the converter window, with its body at

@@ -2,8 +2,17 @@
 .subckt s2d in outp outn corrp corrn nbias vdd vss
 
 * reference low-pass, 0.5 MHz
+* Above its corner the TIA output follows the supply at 0.53 to 0.59 V/V through
+* M3P's pull-up in fb_amp. The reference capacitor is split so that ref follows
+* the supply at 4/7 as well, and its vdd part sits behind a two-pole ladder that
+* matches the TIA output's roll-off near 650 MHz.
 xrlp in ref vss sky130_fd_pr__res_high_po w=0.69 l=67.04 $ 32 kOhm
-xclp ref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, low kT/C noise
+xclps ref vss sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46 m=3 $ 4.2 pF, 3 of 7 units; 9.8 pF in all for low kT/C noise
+xclpd ref refd sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46 m=4 $ 5.6 pF, 4 of 7 units
+xrlad refd lad vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ 100 Ohm
+xrlav1 lad vdd vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ two in parallel, 50 Ohm
+xrlav2 lad vdd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xcld lad vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87 m=3 $ 5 pF
 
 * split loads
 * The offset loop sinks its correction current at the taps corrp and corrn.

@@ -185,9 +185,10 @@ proc tapto {kind net x1 y1 x2 y2} {
     stub $net [expr {$x2 - 0.3}] $ym
 }
 
-# Poly resistor row: the kit's vertical resistor turned to lie along x, lower left at (x, y),
-# ends tied to nets a (left) and b (right). Its body sits on the well below, at vss.
-proc res {name w l a b x y} {
+# Poly resistor row: the kit's vertical resistor turned to lie along x, lower left at (x, y).
+# Returns its contact points {xa ya xb yb} (left, right) and its top edge. Its body sits on
+# the well below, at vss.
+proc res_body {name w l x y} {
     set wn [format %03.0f [expr {$w * 100}]]
     set gen [dict get {035 0p35 069 0p69 141 1p41 285 2p85 573 5p73} $wn]
     place $name sky130_fd_pr__res_high_po_$gen $x $y "w $w l $l guard 0"
@@ -205,11 +206,38 @@ proc res {name w l a b x y} {
         set yb [expr {$yc + 0.9}]
         r m1 [expr {$x2 - 1.16}] $yc [expr {$x2 - 0.84}] [expr {$yb + 0.16}]
     }
-    v12 [expr {$x1 + 1.0}] $ya
-    stub $a [expr {$x1 + 1.0}] $ya
-    v12 [expr {$x2 - 1.0}] $yb
-    stub $b [expr {$x2 - 1.0}] $yb
-    return [expr {max($y2, $yb + 0.2)}]
+    set xa [expr {$x1 + 1.0}]
+    set xb [expr {$x2 - 1.0}]
+    v12 $xa $ya
+    v12 $xb $yb
+    return [list $xa $ya $xb $yb [expr {max($y2, $yb + 0.2)}]]
+}
+
+# one resistor, ends tied to nets a (left) and b (right); returns its top edge
+proc res {name w l a b x y} {
+    lassign [res_body $name $w $l $x $y] xa ya xb yb top
+    stub $a $xa $ya
+    stub $b $xb $yb
+    return $top
+}
+
+# Resistor of n equal rows in series, joined end to end on metal2 at alternate sides, so
+# that only its two ends take tracks. n is even, so both ends leave at the left.
+proc res_chain {name n w l a b x y gap} {
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [res_body ${name}_$k $w $l $x $y] xa ya xb yb top
+        if {$k == 0} {
+            stub $a $xa $ya
+        } elseif {$k % 2} {
+            r m2 [expr {$xb - 0.16}] $yprev [expr {$xb + 0.16}] $yb
+        } else {
+            r m2 [expr {$xa - 0.16}] $yprev [expr {$xa + 0.16}] $ya
+        }
+        set yprev [expr {$k % 2 ? $ya : $yb}]
+        set y [expr {$top + $gap}]
+    }
+    stub $b $xa $ya
+    return $top
 }
 
 # MIM capacitor row: n kit units of wu x wu side by side from (x, y), bottom plates merged on
@@ -376,19 +404,18 @@ proc draw_rgc_input {} {
 
 proc draw_fb_amp {} {
     global COL
-    begin fb_amp 33.0 {x fb out nbias vdd vss} {n2 n3 g3p g3 gk nc gb}
+    begin fb_amp 33.0 {x fb out nbias vdd vss} {n2 n3 g3p g3 gk nc}
 
     set x $COL(x1)
     set xr [expr {$COL(x2) - 1.0}]
 
-    # p-well at vss: CC, M3 bias, RB, CAC, R2
+    # CC on vss, then the p-well at vss: M3 bias, RB, CAC, R2
     set y 0.0
-    set y [expr {[mos xcc nfet 97 2 10 vdd nc nc $x $y] + 0.6}]
+    set y [expr {[mim xcc 29 1 nc vss [expr {$x + 2.5}] $y] + 0.6}]
     tapto psd vss $x $y $xr [expr {$y + 0.6}]
     set y [expr {$y + 1.2}]
     set y [expr {[mos xm3n nfet 7 1 1 nbias vss g3 $x $y] + 1.0}]
-    set y [expr {[res xrb_a 0.35 27.15 g3 gb $x $y] + 1.2}]
-    set y [expr {[res xrb_b 0.35 27.15 gb g3p $x $y] + 1.2}]
+    set y [expr {[res_chain xrb 4 0.35 27.15 g3 g3p $x $y 0.6] + 1.2}]
 
     # CAC in three stacked units, n2 on the top plates
     # The bottom plate's metal3 over the substrate would load n2, so it is on g3p, which
@@ -442,7 +469,7 @@ proc draw_fb_amp {} {
     set y [expr {[mos xm3k_b nfet 60 1 12 gk vss n3 $x $y] + 0.6}]
     tapto psd vss $x $y $xr [expr {$y + 0.6}]
     set y [expr {$y + 1.6}]
-    set y [expr {[res xrz 5.73 1.2 n3 nc $x $y] + 1.0}]
+    set y [expr {[res xrz 5.73 1.8 n3 nc $x $y] + 1.0}]
     set y [expr {[res xr4 2.85 6.63 vdd out $x $y] + 1.0}]
     set y [expr {[res xrf 1.41 1.41 out fb $x $y] + 1.0}]
 

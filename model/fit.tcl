@@ -351,7 +351,9 @@ proc fit::front_deck {} {
         ".include board.inc" \
         ".include supply.inc" \
         "" \
-        "ipd vpd in dc $ipd ac 1" \
+        "ipd pdbias in dc $ipd ac 1" \
+        "xpdf pdbias vdd vss pd_filter" \
+        "cw_pdbias pdbias vss 30f" \
         "xbias iref nbias pbias vdd vss bias" \
         "xrgc in in x gate gate nbias pbias vdd vss rgc_input" \
         "xfb x x tia_out nbias vdd vss fb_amp" \
@@ -502,7 +504,7 @@ proc fit::chain_deck {} {
         ".include board.inc" \
         ".include supply.inc" \
         "" \
-        "ipd vpd in dc $ipd ac 1" \
+        "ipd pdbias in dc $ipd ac 1" \
         "xdut [receiver_nodes] oshtia_rx" \
         "" \
         ".control" \
@@ -538,8 +540,8 @@ proc fit::model_deck {vdd temp card} {
         ".include [file join $root model decap.inc]" \
         ".include oshtia_fit.inc" \
         "" \
-        "ipd vpd in dc $ipd ac 1" \
-        "ndut in outp outn los iref vdd vss oshtia_fit" \
+        "ipd pdbias in dc $ipd ac 1" \
+        "ndut in pdbias outp outn los iref vdd vss oshtia_fit" \
         "" \
         ".control" \
         "ac $sweep" \
@@ -666,8 +668,8 @@ proc fit::envelope_deck {vdd temp ipp name stop} {
         ".include envelope_pattern.inc" \
         "" \
         "xpattern bits 0 prbs7_pattern" \
-        "gpd vpd in bits 0 {ipp}" \
-        "ndut in outp outn los iref vdd vss oshtia_fit" \
+        "gpd pdbias in bits 0 {ipp}" \
+        "ndut in pdbias outp outn los iref vdd vss oshtia_fit" \
         "cw_los los vss 50f" \
         ".options interp" \
         "" \

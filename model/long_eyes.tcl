@@ -93,11 +93,11 @@ proc long::deck {order ipp vdd stop} {
         "" \
         "* light: ipp times the 0 to 1 pattern, mean ipp/2 at the operating point" \
         "xpattern bits 0 prbs${order}_pattern" \
-        "gpd vpd in bits 0 {ipp}" \
-        "ndut in outp outn los iref vdd vss oshtia_fit" \
+        "gpd pdbias in bits 0 {ipp}" \
+        "ndut in pdbias outp outn los iref vdd vss oshtia_fit" \
         "" \
         "* test current for the transimpedance at 50 MHz, open in the transient" \
-        "iac vpd in dc 0 ac 1" \
+        "iac pdbias in dc 0 ac 1" \
         "" \
         "* Output on the step grid, because ngspice steps of a few fs near breakpoints" \
         "* print as equal times." \

@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module oshtia_rx(in, outp, outn, los, iref, vdd, vss);
-    inout in, outp, outn, los, iref, vdd, vss;
-    electrical in, outp, outn, los, iref, vdd, vss;
+module oshtia_rx(in, pdbias, outp, outn, los, iref, vdd, vss);
+    inout in, pdbias, outp, outn, los, iref, vdd, vss;
+    electrical in, pdbias, outp, outn, los, iref, vdd, vss;
 
     // Internal signals are volts against ground. The converter and the
     // limiting stages carry the differential signal only.
@@ -20,6 +20,10 @@ module oshtia_rx(in, outp, outn, los, iref, vdd, vss);
     parameter real rin = 14.0 from (0:inf);
     parameter real vin = 0.655;
     parameter real riref = 17.36e3 from (0:inf);
+
+    // photodiode cathode filter, as drawn in cells/pd_filter.spice
+    parameter real rpdbias = 500.0 from (0:inf);
+    parameter real cpdbias = 100e-12 from (0:inf);
 
     // tia
     parameter real ztia = 583.5 from (0:inf);
@@ -77,6 +81,8 @@ module oshtia_rx(in, outp, outn, los, iref, vdd, vss);
         isignal = (V(in, vss) - vin) / rin;
         I(in, vss) <+ isignal;
         I(iref, vss) <+ V(iref, vss) / riref;
+        I(vdd, pdbias) <+ V(vdd, pdbias) / rpdbias;
+        I(pdbias, vss) <+ cpdbias * ddt(V(pdbias, vss));
 
         // tia, a real pole and then the peaking pair
         I(tpole) <+ (V(tpole) + ztia * isignal) / rpole;

@@ -146,4 +146,29 @@ test eye_record-4.4 {missing run files and a garbled light} -body {
     list [catch {dual::figures /nonexistent 0} a] $a [catch {dual::figures /nonexistent x} b] $b
 } -result {1 {/nonexistent/dual_pads.dat: no such file} 1 {the victim's light 'x' is not a number}}
 
+
+
+# supply records
+
+test eye_record-5.1 {run folders of the supply records, every parameter by name} -body {
+    list [record::folder ripple out tt 1] [record::folder ripple out ff_hot 250] \
+        [record::folder step out ss_cold 50]
+} -result {out/spec/ripple/tt_ipp_1e-05_ripple_mhz_1.0_ripple_vpp_0.01 out/spec/ripple/ff_hot_ipp_1e-05_ripple_mhz_250.0_ripple_vpp_0.01 out/spec/ripple/ss_cold_ipp_1e-05_step_mv_50.0}
+
+test eye_record-5.2 {ripple report: rows by frequency, a failure labelled in MHz} -setup {
+    set ::name ripple
+    set saved [dict get $record::records ripple corners]
+    dict set record::records ripple corners {tt}
+} -body {
+    set build [build_folder [dict create {tt 1} [figures 0 0.03 173.6 -173.4 342.2 24.9] \
+        {tt 10} [figures 0 0.04 173.5 -173.4 341.9 24.9] {tt 100} [figures 1 0.25 150.0 -150.0 -5.0 24.9]]]
+    lassign [record::collect ripple $build {tt 0}] results failures
+    set text [record::report_ripple {commit abc date 2026-12-21 minutes 3} $results $failures]
+    list [regexp -all -inline -line {^\| tt .*$} $text] $failures
+} -cleanup {
+    file delete -force $build
+    dict set record::records ripple corners $saved
+    set ::name chan
+} -match glob -result {{{| tt | 1 | 0 | 0.0300 | 347.0 | 342.2 |} {| tt | 10 | 0 | 0.0400 | 346.9 | 341.9 |} {| tt | 100 | 1 | 0.2500 | 300.0 | -5.0 |} {| tt | 250 | no figures |  |  |  |}} {{tt at 250 MHz: cannot read *post.log*}}}
+
 cleanupTests

@@ -82,7 +82,7 @@ test long-4.1 {deck drives the model from the pattern of its order} -body {
     set text [long::deck 15 1e-05 1.71 6.6e-05]
     list [regexp -line {^xpattern bits 0 prbs15_pattern$} $text] \
         [regexp -line {^\.param vdd=1.71 ipp=1e-05$} $text] \
-        [regexp -line {^ndut in outp outn los iref vdd vss oshtia_fit$} $text] \
+        [regexp -line {^ndut in pdbias outp outn los iref vdd vss oshtia_fit$} $text] \
         [regexp -line {^tran 50e-12 6.6e-05$} $text] [regexp -line {^\.options interp$} $text]
 } -result {1 1 1 1 1}
 

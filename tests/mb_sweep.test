@@ -194,6 +194,38 @@ test mb-referred {flat density over 1 MHz at twice the 50 MHz gain} -body {
     format %.4f [mb::referred {kelvin 300.0 gm 1e-3 g 0.0 cb 0.0 ctot 0.0 sink 1e-3} {0.0 2.0 1e6 2.0} 1]
 } -result 6.6469
 
+test mb-next-middle {both grid neighbours of a least in the middle} -body {
+    mb::next {0.09 300.0 0.35 280.0 1.0 250.0 4.0 260.0 16.0 290.0 64.0 320.0} $mb::scales
+} -result {0.7 1.4}
+
+test mb-next-reversed {the same noise in the other order of sizes moves the least} -body {
+    mb::next {0.09 320.0 0.35 290.0 1.0 260.0 4.0 250.0 16.0 280.0 64.0 300.0} $mb::scales
+} -result {2.8 5.6}
+
+test mb-next-narrow {least at the narrow end, only its upper neighbour} -body {
+    mb::next {0.09 250.0 0.35 260.0 1.0 280.0} $mb::scales
+} -result 0.125
+
+test mb-next-wide {least at the wide end, only its lower neighbour} -body {
+    mb::next {4.0 280.0 16.0 260.0 64.0 250.0} $mb::scales
+} -result 32.0
+
+test mb-next-moved {a neighbour lower than the least before becomes the least} -body {
+    mb::next {0.35 280.0 0.7 240.0 1.0 250.0 1.4 260.0 4.0 270.0} $mb::scales
+} -result 0.5
+
+test mb-next-done {nothing more once both neighbours of the least are run} -body {
+    mb::next {0.35 280.0 0.7 255.0 1.0 250.0 1.4 260.0 4.0 270.0} $mb::scales
+} -result {}
+
+test mb-next-empty {no coarse pass fails} -body {
+    mb::next {} $mb::scales
+} -returnCodes error -match glob -result {*nothing to pick*}
+
+test mb-next-off-grid {a least that is no point of the grid fails} -body {
+    mb::next {0.6 200.0 1.0 250.0} $mb::scales
+} -returnCodes error -match glob -result {*not a point of the grid*}
+
 test mb-least-first {least of three, smallest first} -body {
     mb::least {1.8 1.0 20.0 3.0 80.0 2.0}
 } -result 1.8

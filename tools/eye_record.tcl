@@ -1,6 +1,7 @@
 # Eye records in doc/ from runs of signoff sim outside CI: the channel's eye at
-# its pads (make chan-eye) and the victim's eye with the other channel running
-# (make dual-eye)
+# its pads (make chan-eye), the victim's eye with the other channel running
+# (make dual-eye), and the channel's eye on a rippled or stepped supply
+# (make ripple)
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] model los_times.tcl]
 
@@ -8,27 +9,30 @@ namespace eval record {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable jobs 2
 
-    # Each record: its configuration, bench and parameter, the corners, and the
-    # figures that each value of the parameter prints. ff_hot gives the
-    # driver's slowest edges (at 10 uApp, where the last stage swings least) and
-    # the chain's least gain; ff_cold the dual channel's worst AC crosstalk.
-    variable records {
-        chan {
-            config signoff/oshtia.toml bench chan param ipp corners {tt ff_hot}
-            runs {
-                10e-6 {errors ddj_ui one_mv zero_mv height_mv power_mw}
-                500e-6 {errors ddj_ui one_mv zero_mv height_mv power_mw}
-            }
-        }
-        dual {
-            config signoff/rgc_pair.toml bench dual_eye param victim corners {tt ff_cold}
+    # Each record: its configuration, bench and parameter, parameters held for
+    # every run, the corners, the figures that each value of the parameter
+    # prints, and how a value is labelled (its scale and unit). ff_hot gives
+    # the driver's slowest edges (at 10 uApp, where the last stage swings
+    # least) and the chain's least gain; ff_cold the dual channel's worst AC
+    # crosstalk.
+    variable eye {errors ddj_ui one_mv zero_mv height_mv power_mw}
+    variable records [dict create \
+        chan [dict create config signoff/oshtia.toml bench chan param ipp fixed {} \
+            corners {tt ff_hot} label {1e6 uApp} \
+            runs [dict create 10e-6 $eye 500e-6 $eye]] \
+        dual [dict create config signoff/rgc_pair.toml bench dual_eye param victim fixed {} \
+            corners {tt ff_cold} label {1e6 uApp} \
             runs {
                 10e-6 {pads_errors pads_ddj_ui pads_one_mv pads_zero_mv pads_height_mv
                     outputs_errors outputs_ddj_ui outputs_height_mv pads_power_mw}
                 0 {los_least_share los_asserted}
-            }
-        }
-    }
+            }] \
+        ripple [dict create config signoff/oshtia.toml bench ripple param ripple_mhz \
+            fixed {ipp 10e-6 ripple_vpp 10e-3} corners {tt ss_cold ss_hot ff_cold ff_hot} \
+            label {1 MHz} runs [dict create 1 $eye 10 $eye 100 $eye 250 $eye]] \
+        step [dict create config signoff/oshtia.toml bench ripple param step_mv \
+            fixed {ipp 10e-6} corners {tt ss_cold ss_hot ff_cold ff_hot} \
+            label {1 mV} runs [dict create 10 $eye 50 $eye]]]
 }
 
 proc record::get {name key} {
@@ -48,15 +52,30 @@ proc record::value_name {value} {
     return $text
 }
 
-# Folder of one run below signoff sim's --out
+# A value with its unit, as the record labels it
+proc record::label {name value} {
+    lassign [get $name label] scale unit
+    return "[format %g [expr {$value * $scale}]] $unit"
+}
+
+# Folder of one run below signoff sim's --out, named by every parameter in
+# the order of their names
 proc record::folder {name out corner value} {
-    return [file join $out spec [get $name bench] ${corner}_[get $name param]_[value_name $value]]
+    set parameters [dict merge [get $name fixed] [list [get $name param] $value]]
+    set parts [list $corner]
+    foreach key [lsort [dict keys $parameters]] {
+        lappend parts $key [value_name [dict get $parameters $key]]
+    }
+    return [file join $out spec [get $name bench] [join $parts _]]
 }
 
 proc record::runs {name build} {
     variable root
     variable jobs
-    set at [get $name param]=[join [dict keys [get $name runs]] ,]
+    set at [list --at [get $name param]=[join [dict keys [get $name runs]] ,]]
+    dict for {key value} [get $name fixed] {
+        lappend at --at $key=$value
+    }
     set list {}
     foreach corner [get $name corners] {
         set out [file join $build $corner]
@@ -64,7 +83,7 @@ proc record::runs {name build} {
         file mkdir $build
         lappend list $corner $root [file join $build $corner.log] \
             [list signoff sim [get $name config] [get $name bench] --corner $corner \
-                --at $at --samples 0 -j 2 --out $out]
+                {*}$at --samples 0 -j 2 --out $out]
     }
     return [long::pool $list $jobs]
 }
@@ -84,7 +103,7 @@ proc record::collect {name build codes} {
             if {[catch {
                 deck::figures [terminals::contents $log] $figures
             } values]} {
-                lappend failures "$corner at [format %g [expr {$value * 1e6}]] uApp: $values"
+                lappend failures "$corner at [label $name $value]: $values"
             } else {
                 dict set results $corner [value_name $value] $values
             }
@@ -105,7 +124,7 @@ proc record::rows {name results formats} {
     set rows {}
     foreach corner [get $name corners] {
         dict for {value figures} [get $name runs] {
-            set label [list $corner [format %g [expr {$value * 1e6}]]]
+            set label [list $corner [lindex [label $name $value] 0]]
             set key [value_name $value]
             if {![dict exists $results $corner $key]} {
                 lappend rows [list {*}$label "no figures" {*}[lrepeat [expr {[llength $formats] - 1}] ""]]
@@ -139,6 +158,47 @@ proc record::report_chan {info results failures} {
         [rows chan $results $formats]] ""
     lappend lines {*}[long::failure_lines $failures]
     return [join $lines \n]
+}
+
+# The channel's eye on a disturbed supply: a sine (ripple) or a step (step)
+proc record::report_supply {name info results failures} {
+    if {$name eq "ripple"} {
+        set lines [header "Eye of the channel with supply ripple" "make ripple" $info]
+        lappend lines \
+            "A sine of 10 mVpp rides on the board's supply before its bond wire, and rises\
+            through its mean at 385 ns, the middle of the measured PRBS7 period."
+        set column "Ripple (MHz)"
+    } else {
+        set lines [header "Eye of the channel after a supply step" "make ripple" $info]
+        lappend lines \
+            "The board's supply steps up before its bond wire at 300 ns, in 1 ns, inside\
+            the measured PRBS7 period (258 to 512 ns)."
+        set column "Step (mV)"
+    }
+    lappend lines "" \
+        "The figures come from `benches/chan.sp` (bench `ripple`) through `signoff sim` at each\
+        corner: the whole `oshtia_chan` with the RGC core extracted from its layout and the\
+        other blocks as schematics, the supply and ground pins on their bond wires, a PRBS7 of\
+        254 bits at 500 Mb/s and 10 uApp from the photodiode, the pads into the board's load.\
+        The last PRBS7 period is measured at the pads by `tools/eye.tcl -pads`, which fails\
+        the run if `los` is above half the supply anywhere in it. The rows at tt with a sine\
+        at 1, 10 and 100 MHz are in CI." ""
+    set formats {
+        {format %.0f $errors} {format %.4f $ddj_ui} {format %.1f [expr {$one_mv - $zero_mv}]}
+        {format %.1f $height_mv}
+    }
+    lappend lines [long::table [list Corner $column "Wrong bits" "Jitter (UI)" \
+        "Swing (mVppd)" "Eye height (mVppd)"] [rows $name $results $formats]] ""
+    lappend lines {*}[long::failure_lines $failures]
+    return [join $lines \n]
+}
+
+proc record::report_ripple {info results failures} {
+    return [report_supply ripple $info $results $failures]
+}
+
+proc record::report_step {info results failures} {
+    return [report_supply step $info $results $failures]
 }
 
 proc record::report_dual {info results failures} {
@@ -210,7 +270,7 @@ proc record::run {name build doc} {
 if {[info exists ::argv0]
         && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 3} {
-        puts stderr "usage: tclsh tools/eye_record.tcl chan|dual BUILD DOC"
+        puts stderr "usage: tclsh tools/eye_record.tcl chan|dual|ripple|step BUILD DOC"
         exit 1
     }
     if {[catch {record::run {*}$::argv} failed]} {

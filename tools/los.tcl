@@ -46,7 +46,9 @@ namespace eval los {
     variable ramp_step 20e-9
 
     # transient step ceiling
-    variable step 50e-12
+    # 100 ps moves the levels by less than 0.1 % against 50 ps (tt, ss_hot) and
+    # saves a fifth of the run.
+    variable step 100e-12
 
     # figures printed by the bench, in order
     variable figures {
@@ -319,7 +321,7 @@ proc los::chain_deck {} {
         ".include board.inc" \
         ".include supply.inc" \
         "" \
-        "ipd vpd in dc $ipd ac 1" \
+        "ipd pdbias in dc $ipd ac 1" \
         "xdut $nodes oshtia_rx" \
         "* test currents into the TIA output and the converter's outputs" \
         "itia vss xdut.xcore.tia_out dc 0 ac 0" \

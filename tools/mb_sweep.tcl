@@ -7,6 +7,10 @@ namespace eval mb {
     # The narrow end is the kit's least finger width (0.42 um) at MB's four fingers.
     variable scales {0.09 0.125 0.18 0.25 0.35 0.5 0.7 1.0 1.4 2.0 2.8 4.0 5.6 8.0 16.0 32.0 64.0}
 
+    # A coarse pass over the whole range, a factor of about 4 apart, and then the
+    # grid's neighbours of the least until both of them are run.
+    variable coarse {0.09 0.35 1.0 4.0 16.0 64.0}
+
     # board photodiode, wire loads on the input (cw_in, cwi) and on M1's gate (cwg)
     variable photodiode 1e-12
     variable input_wires 35e-15
@@ -127,6 +131,26 @@ proc mb::ratio {noise} {
     return [expr {$chosen / $least}]
 }
 
+# The grid's neighbours of the least so far that are not yet run; none once
+# the least has both of its neighbours run
+proc mb::next {noise scales} {
+    set index [lsearch -real $scales [least $noise]]
+    if {$index < 0} {
+        error "the least so far is not a point of the grid"
+    }
+    set found {}
+    foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+        if {$neighbour < 0 || $neighbour >= [llength $scales]} {
+            continue
+        }
+        set scale [lindex $scales $neighbour]
+        if {![dict exists $noise $scale]} {
+            lappend found $scale
+        }
+    }
+    return $found
+}
+
 # Key of the smallest value
 proc mb::least {values} {
     set best {}
@@ -187,8 +211,8 @@ proc mb::deck {header netlist probes shape} {
         ".include ../cells/oshtia_rx.spice" \
         ".include board.inc" \
         ".include supply.inc" \
-        "ipd vpd in dc 5u ac 1" \
-        "xdut in outp outn los iref vdd vss oshtia_rx" \
+        "ipd pdbias in dc 5u ac 1" \
+        "xdut in pdbias outp outn los iref vdd vss oshtia_rx" \
         ".control" \
         "op" \
         {*}[probe_lines $probes] \
@@ -412,8 +436,38 @@ proc mb::simulate {deck path} {
     return $result
 }
 
+# One width: its simulated input noise, and the noise equation as built and at
+# full bandwidth, as {noise width built full line}
+proc mb::point {netlist fingers probes kelvin scale} {
+    set tag [format %.4g $scale]
+    set path [file join $::env(SIGNOFF_DIR) mb_$tag.sp]
+    set shape_path [file join $::env(SIGNOFF_DIR) shape_$tag.dat]
+    file delete $shape_path
+    set scaled [scale $netlist $fingers $scale]
+    set result [simulate [deck $::env(SIGNOFF_HEADER) $scaled $probes shape_$tag.dat] $path]
+    set op [read_op [dict get $result log] $probes]
+    set booster [booster $op $kelvin]
+    set shape [read_shape $shape_path]
+    set width [width $scaled $fingers]
+    set built [referred $booster $shape 0]
+    set full [referred $booster $shape 1]
+    set line [format "MB %.1f um: %.1f nA; MB %.1f nA (channel %.1f, flicker %.1f);\
+            equation %.1f as built, %.1f at full bandwidth;\
+            gmB %.3f mS at %.1f uA, input %.3f V; VDS - VDSAT MS %.0f, M1 %.0f, MB %.0f mV" \
+        $width [dict get $result in_na] [dict get $result mb_na] \
+        [dict get $result mb_thermal_na] [dict get $result mb_flicker_na] \
+        $built $full \
+        [expr {1e3 * [dict get $booster gm]}] [expr {1e6 * [dict get $booster id]}] \
+        [dict get $op node v in] [margin $op ms] [margin $op m1] [margin $op mb]]
+    foreach device [triode $op] {
+        append line "; $device in triode"
+    }
+    return [list [dict get $result in_na] $width $built $full $line]
+}
+
 proc mb::main {} {
     variable scales
+    variable coarse
     deck::require_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP}
     set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
 
@@ -429,35 +483,26 @@ proc mb::main {} {
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
 
+    # coarse pass, then down the grid to the least
     set noise {}
-    set full {}
-    set built {}
-    foreach scale $scales {
-        set tag [format %.4g $scale]
-        set path [file join $::env(SIGNOFF_DIR) mb_$tag.sp]
-        set shape_path [file join $::env(SIGNOFF_DIR) shape_$tag.dat]
-        file delete $shape_path
-        set scaled [scale $netlist $fingers $scale]
-        set result [simulate [deck $::env(SIGNOFF_HEADER) $scaled $probes shape_$tag.dat] $path]
-        set op [read_op [dict get $result log] $probes]
-        set booster [booster $op $kelvin]
-        set shape [read_shape $shape_path]
-        set width [width $scaled $fingers]
-
-        dict set noise $scale [dict get $result in_na]
-        dict set full $width [referred $booster $shape 1]
-        dict set built $width [referred $booster $shape 0]
-        set line [format "MB %.1f um: %.1f nA; MB %.1f nA (channel %.1f, flicker %.1f);\
-                equation %.1f as built, %.1f at full bandwidth;\
-                gmB %.3f mS at %.1f uA, input %.3f V; VDS - VDSAT MS %.0f, M1 %.0f, MB %.0f mV" \
-            $width [dict get $result in_na] [dict get $result mb_na] \
-            [dict get $result mb_thermal_na] [dict get $result mb_flicker_na] \
-            [dict get $built $width] [dict get $full $width] \
-            [expr {1e3 * [dict get $booster gm]}] [expr {1e6 * [dict get $booster id]}] \
-            [dict get $op node v in] [margin $op ms] [margin $op m1] [margin $op mb]]
-        foreach device [triode $op] {
-            append line "; $device in triode"
+    set points {}
+    set batch $coarse
+    while {[llength $batch]} {
+        foreach scale $batch {
+            set point [point $netlist $fingers $probes $kelvin $scale]
+            dict set noise $scale [lindex $point 0]
+            dict set points $scale $point
         }
+        set batch [next $noise $scales]
+    }
+
+    # widths in order, for the sweep's curve
+    set built {}
+    set full {}
+    foreach scale [lsort -real [dict keys $points]] {
+        lassign [dict get $points $scale] - width each_built each_full line
+        dict set built $width $each_built
+        dict set full $width $each_full
         puts $line
     }
 
