@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] pool.tcl]
 
 namespace eval crossings {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable benches {ac noise headroom loops offset startup eye los driver}
+    variable benches {ac noise headroom loops tia_loop offset startup eye los driver}
 
     # crossings at once, each on two cores
     variable jobs 4
