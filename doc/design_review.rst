@@ -352,3 +352,145 @@ shows it. Nothing was eased.
      - The channel's eye at its pads runs with the wires, the decoupling, the
        driver and LOS.
      - ``chan`` at tt in CI; ``make chan-eye`` at tt and ff_hot.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With the specification built, the plan for supply rejection, the receiver's blocks
+drawn and the driver with margin was read with the specification, the earlier cases and
+the circuits as they stood by one fresh reviewer, who worked the cases from the
+netlists' sizes and the kit's figures and simulated nothing. The figures that the plan
+starts from came from runs of the landed decks. Cases 30 to 32 are built; 33 and 34
+belong to the drawing of the receiver's blocks, which has not started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - The compensation capacitor ``xcc`` (about 1.45 pF) sits between n3
+       (through RZ) and ``vdd``, so it injects jwCc times the supply into n3:
+       about 0.16 uA/mV at 50 MHz and 0.47 at 150 MHz once M3P's term is gone.
+     - critical
+     - ``xcc`` is a MIM capacitor of 29 um (1.68 pF) from RZ to ``vss``, with
+       RZ at 200 Ohm, re-tuned for the TIA margin at ss, 1.89 V, -40 C and the
+       bandwidth at ss_hot.
+     - ``ac`` (``supply_sensitivity``, bandwidth) and ``loops`` at the five
+       corners and both supply ends in CI; ``make crossings``.
+   * - 31
+     - The photodiode's 1 pF returns to the board's ground while the chip's
+       ``vss`` moves on its bond wire, so the input takes about 0.45 uA/mV at
+       250 MHz; no on-chip measure reaches it.
+     - critical
+     - A chip pin ``pdbias`` for the cathode, fed from ``vdd`` through 500 Ohm
+       and held to ``vss`` by 100 pF (``cells/pd_filter.spice``), so the
+       photodiode loads the input with 0.99 pF. Every bench, the cells above
+       the blocks and the model take the port.
+     - ``ac`` at the five corners in CI (supply figure and bandwidth with the
+       filtered return); ``pair_coupling`` and ``dual_ac`` with each channel's
+       own filter.
+   * - 32
+     - The plan's first ways in each break something or miss the band: a pull-up
+       that is not class-AB costs about 1.9 mA, a local RC supply needs 1.4 nF,
+       a filter on the booster's RB buys nothing, and a split of the reference
+       alone leaves about 0.55 uA/mV at 1 MHz because M3P's term rises through
+       the RB-CAC high-pass.
+     - high
+     - Class AB kept. RB of M3P is 110 kOhm (was 55 kOhm; 550 kOhm, as the
+       plan had it, broke the start-up row). The converter's reference follows
+       the supply at 4/7 through a split capacitor whose ``vdd`` part sits
+       behind a two-pole ladder, because a flat split left 0.7 to 1.0 uA/mV at
+       350 MHz (``doc/design_notes.md``, Supply rejection).
+     - ``ac`` at the five corners, ``startup`` at the five corners and the
+       ``ripple`` rows at tt in CI; ``make ripple``; ``make crossings``.
+   * - 33
+     - Drawn blocks multiply the eye netlist: the decoupling's 625 fingers
+       extract one device each, and with the receiver's blocks the eye deck
+       grows from about 770 to about 1,700 instances, about twice the CPU of
+       every chain transient.
+     - high
+     - The decoupling is to be drawn as few long fingers, one eye run timed as
+       each block lands, and the run time by bench written in the README. The
+       MB sweep is cheaper first: a coarse pass and the grid around its least,
+       11 runs where it had 17.
+     - the README's run time by bench from the last CI run; the drawing of the
+       receiver's blocks and of the decoupling, not started.
+   * - 34
+     - The rows first proposed for drawn blocks are set against the wrong
+       figures: a converter gain of at least 4 fails at ff_hot for a known
+       reason, and a stage gain of at least 3 passes three stages that leave
+       about 190 mVpp at 10 uApp.
+     - medium
+     - Floors from the budget: each stage at least 3.4 at 50 MHz, the
+       converter at least 3, with the schematic's figure printed beside the
+       extracted one.
+     - the drawn blocks' configuration, not started.
+
+Review of the supply-rejection change
+-------------------------------------
+
+Before the change was committed, the changed plan (the compensation capacitor on
+``vss``, RB of M3P larger, the ``pdbias`` pin and its filter, the split reference with
+its ladder, the new rows) was given with the specification alone to one fresh reviewer,
+who worked the cases with the kit's models and small calculations of its own for about
+forty minutes. The plan then had a 1 kOhm and 66 pF filter and a ladder of n+ diffusion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 35
+     - The cancellation is not checked at the crossings, and the ladder does not
+       track the TIA there: at slow devices with low R and C the ladder is fast
+       while the TIA is slow, which could add about 0.16 uA/mV near 350 MHz.
+       The TIA margin with Cc and RZ at their low corners is not run either.
+     - high
+     - The crossings run the ``ac`` and ``loops`` benches, which print the
+       supply figure and the margins there. A ladder that tracks the TIA better
+       was not found within the kit's four devices of the design (n+ diffusion,
+       a pfet in triode and a high-pass were tried, ``doc/design_notes.md``).
+     - ``make crossings`` (``doc/crossings.md``); misses there stand in
+       ``signoff/pending``.
+   * - 36
+     - The diffusion resistors are not among the specification's devices, and
+       the kit's model of them has no contact resistance (about 6 Ohm an end at
+       10 um), so the 50 Ohm part would really be about 63 Ohm.
+     - medium
+     - The ladder is res_high_po: 101 Ohm and two 101 Ohm in parallel, whose
+       heads the kit's model holds.
+     - ``ac`` at the five corners in CI.
+   * - 37
+     - The supply step that showed the fault is not benched, and below 1 MHz the
+       RB-CAC high-pass and the reference's RC leave a band-pass residual (about
+       0.1 uA/mV near 170 kHz), so a 50 mV step could cost bits at 10 uApp.
+     - medium
+     - ``make ripple`` records steps of 10 and 50 mV (1 ns edge) at the five
+       corners at 10 uApp, and ``ac`` prints the figure at 100 kHz. RB cannot
+       grow further without breaking the start-up row.
+     - ``make ripple`` (``doc/supply_step.md``); ``ac`` in CI
+       (``supply_100k_ua_per_mv``, printed).
+   * - 38
+     - 1 kOhm in the photodiode's return leaves 0.3 to 0.45 V of reverse bias at
+       500 uA, ss_cold and high R, and a bench with a fixed 1 pF cannot see it.
+     - medium
+     - 500 Ohm and 100 pF: the drop is halved, and the filter's own supply path
+       stays about 0.02 uA/mV. The ``headroom`` bench prints the least
+       ``pdbias - in`` over 0 to 500 uA.
+     - ``headroom`` at the five corners in CI (``pd_bias_mv``, printed).
+   * - 39
+     - The ripple rows stop at 100 MHz, where the on-chip ripple peaks at 150 to
+       250 MHz and the cancellation's residual near 350 MHz.
+     - low
+     - ``make ripple`` adds 250 MHz at the five corners. The rows in CI stay at
+       1, 10 and 100 MHz.
+     - ``make ripple`` (``doc/ripple.md``).

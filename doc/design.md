@@ -27,6 +27,32 @@ VDS - VDSAT there is MP's, 69 mV. The TIA output falls by 0.3 V from dark to 500
 because RF is 600 Ohm, and it is lowest at ff_hot, where the converter tail and, through
 M4, the gain stage's drain n3 need it.
 
+### Supply rejection
+
+The chip's supply moves against the board's on its bond wires, and three things used to
+turn that into input current. The pull-up M3P of the class-AB gain stage has its gate
+tied to n2 through CAC, so its VSG follows the supply and it injects gm3p times the
+supply into n3. The TIA loop answers by moving X, and the TIA output follows the supply
+at 0.53 to 0.59 V/V from about 1 to 100 MHz, with two poles near 650 MHz above that.
+The compensation capacitor used to sit between n3 and `vdd`, and the photodiode's
+capacitance returned to the board's ground while the chip's `vss` moved.
+
+The compensation capacitor is now a MIM to `vss`, and the photodiode's cathode is on a
+pin of its own, `pdbias`, fed from `vdd` through 500 Ohm and held to `vss` by 100 pF
+(`pd_filter`), so that above 3.2 MHz it follows the chip's `vss`. M3P's term is kept,
+because the class-AB pull-up is what makes the light-off edge, and the converter cancels
+it instead: its reference capacitor is split, 3/7 to `vss` and 4/7 to a node that
+follows `vdd` through a ladder of 100 Ohm, 5 pF to `vss` and 50 Ohm. Above the reference's
+0.5 MHz corner the reference then follows the supply at 4/7, as the TIA output does, and
+the ladder gives that coupling the TIA output's two poles. The supply reaches the
+converter as common mode, and the limiting stages and the offset loop see it as common
+mode too.
+
+The cancellation holds where M3P's term is flat. Its gate sits behind RB (110 kOhm) and
+CAC, a high-pass whose residual is about 0.1 uA/mV at 1 MHz and more below; a larger RB
+would lower it but leaves g3p so far behind after a supply ramp that the start-up row
+fails (`doc/design_notes.md`, Supply rejection).
+
 ### Devices of the RGC core
 
 The sizes of `rgc_input` and `fb_amp` below are the ones that the layout draws. Every
@@ -71,9 +97,9 @@ total width of all fingers.
 | xm3kd | M3K master | nfet | 120 / 1, 24 | `gk`, `gk`, `vss` | `vss` |
 | xm3n | M3P bias sink | nfet | 7 / 1, 1 | `g3`, `nbias`, `vss` | `vss` |
 | xm3m | M3P master | pfet | 75 / 0.35, 15 | `g3`, `g3`, `vdd` | `vdd` |
-| xrb | M3P bias feed, 55 kOhm | res_high_po | 0.35 / 54.3 | `g3`, `g3p` | `vss` |
-| xrz | compensation zero, 140 Ohm | res_high_po | 5.73 / 1.2 | `n3`, `nc` | `vss` |
-| xcc | compensation, 1.45 pF | nfet (MOS capacitor) | 97 / 2, 10 | `nc`, `vdd`, `nc` | `vss` |
+| xrb | M3P bias feed, 110 kOhm | res_high_po | 0.35 / 108.6, drawn as 4 rows in series | `g3`, `g3p` | `vss` |
+| xrz | compensation zero, 200 Ohm | res_high_po | 5.73 / 1.8 | `n3`, `nc` | `vss` |
+| xcc | compensation, 1.68 pF | cap_mim_m3_1 | 1 unit of 29 x 29 | `nc` (top), `vss` | |
 | xm4 | M4, output follower | pfet | 1120 / 0.15, 224 | `vss`, `n3`, `out` | `out` |
 | xr4 | R4, follower pull-up | res_high_po | 2.85 / 6.63 | `vdd`, `out` | `vss` |
 | xrf | RF, feedback, 600 Ohm | res_high_po | 1.41 / 1.41 | `out`, `fb` | `vss` |
@@ -328,25 +354,26 @@ checks that the dark victim's `los` stays above half the supply over the same bi
 
 The benches are plain ngspice decks in `benches/`. Each includes `cells/oshtia_rx.spice`,
 the board (`board.inc`: the pins of `pins.inc`, which are the 1 pF photodiode with its
-shunt resistance and bias, the reference pad and 100 fF on `los`, and the 200 fF loads)
-and `supply.inc`: the supply and ground pins, each behind a bond wire of 0.2 Ohm and
+shunt resistance between `in` and the chip's `pdbias` pin, the reference pad and 100 fF
+on `los`, and the 200 fF loads) and `supply.inc`: the board's supply and, in
+`pins_supply.inc`, the supply and ground pins, each behind a bond wire of 0.2 Ohm and
 1 nH, the bench's 50 uA reference and one channel's `decap`. Every block sits on the
 chip's `vss` node behind its wire, and a level that one deck measures and another
 applies is taken against that node. The channel's benches put `pads.inc`, the
 board's load of each pad, in place of the 200 fF.
-The photocurrent flows into the input, and every bench starts from the operating point at
-the mean photocurrent.
+The photocurrent flows from `pdbias` into the input, so the supply power holds it, and
+every bench starts from the operating point at the mean photocurrent.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `ac` | AC of the whole chain at 5 uA, then from the board's supply | `z50_dbohm`, `bw_mhz` (TIA and converter), `lf_khz` (whole chain), `tia_dbohm`, `conv_gain`, `la_gain`, `rin_1m_ohm`, `rin_50m_ohm`, `rin_350m_ohm`, and the input-referred supply sensitivity `supply_1m_ua_per_mv`, `_10m_`, `_100m_`, `_350m_` and `supply_max_ua_per_mv` (1 to 350 MHz): the converter output per volt between the chip's `vdd` and `vss`, over the transimpedance at 50 MHz |
+| `ac` | AC of the whole chain at 5 uA, then from the board's supply | `z50_dbohm`, `bw_mhz` (TIA and converter), `lf_khz` (whole chain), `tia_dbohm`, `conv_gain`, `la_gain`, `rin_1m_ohm`, `rin_50m_ohm`, `rin_350m_ohm`, the input-referred supply sensitivity `supply_100k_ua_per_mv`, `_1m_`, `_10m_`, `_100m_`, `_350m_` and `supply_max_ua_per_mv` (1 to 350 MHz): the converter output per volt between the chip's `vdd` and `vss`, over the transimpedance at 50 MHz, and the supply's gain to X, the TIA output, the input and the converter's output (`supply_x_1m` and so on, at 1, 10, 100 and 250 MHz) |
 | `noise` | .noise at the converter output, then `tools/noise.tcl` | `in_rms_na`, the shares of MS, MP, RF and MB, the referred density at 1 kHz to 10 MHz, and the ten largest devices |
 | `eye` | PRBS7 at 500 Mb/s, 100 ps edges, two pattern periods, `ipp` of 10 and 500 uA, 50 ps step ceiling, KLU | `errors`, `height_mv`, `one_mv` and `zero_mv` (mean differential levels at the eye centre), `swing_mvpp`, `ddj_ui`, `power_mw` from `tools/eye.tcl`, which fails the run if `los` is asserted in the measured bits |
 | `offset` | operating point, dark, 30 mismatch samples | `vos_mv`, `conv_offset_mv`, `loop_gain` |
 | `loops` | Tian probes at the three loop breaks, at 5 and 250 uA, each margin the least over the falling 0 dB crossings (`benches/margin.ctl`) | `rgc_pm_deg`, `tia_pm_deg`, `offset_pm_deg` |
 | `startup` | 10 us supply ramp from zero, dark, 300 us | `settle_us` |
-| `headroom` | command bench `tools/headroom.tcl`, DC sweep of the photocurrent from 0 to 500 uA | `margin_mv`, least VDS - VDSAT of the signal path |
-| `mb_sweep` | command bench `tools/mb_sweep.tcl`, operating point and .noise at 17 MB widths from 1.8 to 1280 um | `noise_ratio`, `optimum_as_built_um`, `optimum_full_bandwidth_um` |
+| `headroom` | command bench `tools/headroom.tcl`, DC sweep of the photocurrent from 0 to 500 uA | `margin_mv`, least VDS - VDSAT of the signal path, and `pd_bias_mv`, the photodiode's least reverse bias |
+| `mb_sweep` | command bench `tools/mb_sweep.tcl`, operating point and .noise at 6 MB widths from 1.8 to 1280 um, a factor of about 4 apart, then at every point of the 17-point grid between the neighbours of the least | `noise_ratio`, `optimum_as_built_um`, `optimum_full_bandwidth_um` |
 | `res_noise` | a lone res_high_po against a plain resistor in .noise | `noise_ratio` |
 | `los` | command bench `tools/los.tcl`, chain `op` and `ac`, comparator ramps and a stepped PRBS7 on the block after the TIA | `deassert_uapp`, `assert_uapp`, `hyst_db`, `trip_up_mv`, `trip_down_mv`, `c1_mvppd_per_uapp`, `los_ua`, the TIA's and the converter's level, gain and output resistance |
 | `model` | command bench `model/fit.tcl`, block benches, the model's fit and its AC against the chain's | `bw_error_pct`, `model_bw_mhz`, `chain_bw_mhz`, the fitted parameters |
@@ -355,6 +382,7 @@ the mean photocurrent.
 | `dual_ac` | (`signoff/rgc_pair.toml`) AC of `oshtia_dual`, aggressor at 250 uA and victim at 5 uA, both ways | `xtalk_db`, worst from 1 to 350 MHz |
 | `dual_eye` | (`signoff/rgc_pair.toml`, no row) PRBS7 of `oshtia_dual`, victim at 10 uApp or dark, aggressor at 500 uApp 64 bits behind | `pads_` and `outputs_` eye figures lit, `los_least_share` and `los_asserted` dark, from `tools/dual_eye.tcl` |
 | `chan` | PRBS7 eye of `oshtia_chan` at its pads, as `eye`, at tt | `errors`, `height_mv`, `one_mv`, `zero_mv`, `swing_mvpp`, `ddj_ui`, `power_mw` from `tools/eye.tcl -pads` |
+| `ripple` | the deck of `chan` at 10 uApp with 10 mVpp of sine on the board's supply at 1, 10 and 100 MHz (`ripple_mhz`, `ripple_vpp`), rising through its mean at 385 ns; `make ripple` adds 250 MHz and steps of 10 and 50 mV (`step_mv`) at 300 ns | as `chan` |
 
 `in_rms_na` is the converter output noise integrated from 1 kHz to 350 MHz, divided by
 the transimpedance at 50 MHz. The eye measurement decides each bit of the second pattern

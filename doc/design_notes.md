@@ -607,3 +607,114 @@ netlist that the seeded samples draw over, and the LOS bench now takes its level
 **Not modelled.** Mutual inductance between the two wires, the pads' own capacitance on
 the supply pins and substrate coupling between the channels (Magic extracts no substrate
 network). A fast supply step was not run; the ramp bench ramps in 10 us.
+
+## Supply rejection
+
+The supply sensitivity is the `ac` bench's figure: the converter's differential output
+per volt between the chip's `vdd` and `vss`, with the board's supply driven behind its
+bond wire, over the transimpedance at 50 MHz, at its largest from 1 to 350 MHz. The
+figures below come from `signoff sim` of `ac` with the RGC core extracted and the other
+blocks as schematics, at the corner named.
+
+**The paths.** Before any change the figure was 0.83, 0.93, 0.92 and 1.23 uA/mV at 1,
+10, 100 and 350 MHz at tt (1.37 at most at ff_hot). The `ac` bench now prints the
+supply's gain to X, the TIA output, the input and the converter's differential output.
+Before the change:
+
+| Supply gain (V/V) | 1 MHz | 10 MHz | 100 MHz | 250 MHz |
+|---|---|---|---|---|
+| X, tt | 0.573 | 0.586 | 0.589 | 0.808 |
+| TIA output, tt | 0.549 | 0.560 | 0.553 | 0.423 |
+| input, tt | 0.118 | 0.115 | 0.043 | 0.064 |
+| converter output, tt | 2.31 | 2.59 | 2.55 | 1.93 |
+| X, ff_hot | 0.582 | 0.600 | 0.598 | 0.814 |
+| TIA output, ff_hot | 0.567 | 0.583 | 0.575 | 0.471 |
+| input, ff_hot | 0.102 | 0.100 | 0.050 | 0.077 |
+| converter output, ff_hot | 1.98 | 2.33 | 2.29 | 1.85 |
+
+Each path was then broken alone in a throw-away copy of the tt run's netlist: the
+devices named were moved to a copy of `vdd` that keeps its DC level and carries no AC
+(an ideal buffer behind a 1 MOhm and 1 F filter), or the photodiode's 1 pF was returned
+to the chip's `vss`, and the deck was run again with ngspice. Ideal parts appear only in
+these copies.
+
+| Path broken, devices | 1 MHz | 10 MHz | 100 MHz | 350 MHz | most |
+|---|---|---|---|---|---|
+| none | 0.83 | 0.93 | 0.92 | 1.23 | 1.23 |
+| class-AB pull-up: `xm3p` with its master `xm3m` and `xm3q` (fb_amp) | 0.13 | 0.15 | 0.22 | 1.70 | 1.70 |
+| compensation capacitor `xcc`, gate on `vdd` (fb_amp) | 0.83 | 0.93 | 0.89 | 0.39 | 0.94 |
+| photodiode's 1 pF on the board's ground (bench) | 0.83 | 0.93 | 0.97 | 1.00 | 1.01 |
+| pull-up `xr4` (fb_amp) | 0.83 | 0.93 | 0.90 | 0.97 | 0.97 |
+| booster load `xrb` (rgc_input) | 0.83 | 0.93 | 0.89 | 1.26 | 1.26 |
+| follower drain `xm2` (fb_amp) | 0.85 | 0.95 | 0.97 | 1.48 | 1.48 |
+| X load `xmp` with its master and gate filter (rgc_input) | 1.05 | 1.12 | 1.13 | 1.35 | 1.35 |
+| `xm3p` group, `xcc` and the photodiode together | 0.13 | 0.15 | 0.20 | 0.69 | 0.69 |
+| all of fb_amp, and the photodiode | 0.11 | 0.13 | 0.16 | 0.51 | 0.51 |
+
+The ranking is M3P first (flat, 0.8 to 0.9 uA/mV from 1 to 150 MHz), then `xcc` (rising
+with frequency, 1.23 to 0.39 uA/mV at 350 MHz), then the photodiode's return (1.23 to
+1.00 at 350 MHz). The others are smaller and of mixed sign: breaking MP or M2's drain
+alone raises the figure, because their terms oppose the rest. The paths add in
+quadrature near 350 MHz, so breaking M3P alone raises the figure there.
+
+**Attempts.** The row is at most 0.25 uA/mV at the five corners (goal 0.1). Figures are
+the most from 1 to 350 MHz in uA/mV.
+
+| Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| before | 1.23 | | | | 1.37 |
+| 1. `xcc` a MIM capacitor to `vss`, RB of M3P 550 kOhm, photodiode on `pdbias` (1 kOhm, 66 pF) | 0.94 | 0.81 | 0.83 | 1.11 | 1.09 |
+| 2. and the converter's reference capacitor split, 0.55 of it to `vdd` | 0.90 | 0.71 | 0.78 | 0.91 | 1.02 |
+| 3. and 250 Ohm in series with the `vdd` part, 4/7 of it | 0.18 | 0.10 | 0.19 | 0.23 | 0.26 |
+| 4. a two-pole ladder in place of the 250 Ohm | 0.12 | 0.21 | 0.13 | 0.11 | 0.24 |
+
+Attempt 1 took the rising paths out, and M3P's flat term was left. Attempt 2 cancelled
+it below 30 MHz (0.01 to 0.07 uA/mV at 1 and 10 MHz) but not above: the TIA output's
+supply gain falls with two poles near 650 MHz (0.528 - 0.158j at 100 MHz and
+0.133 - 0.379j at 356 MHz at tt), while the split couples flat. One pole in the `vdd`
+part matched the phase but not the magnitude, and left 0.25 to 0.26 at ff_hot, 350 MHz,
+whatever its value (230 to 270 Ohm). The ladder of attempt 4 (100 Ohm, 5 pF to `vss`,
+50 Ohm to `vdd`) follows both poles.
+
+Tried and dropped on the way:
+
+- The same ladder of n+ diffusion (tc1 1.42e-3/K against 0.51e-3 for res_high_po), whose
+  extra lag when hot tracks the slower TIA: 0.16 at most at the five corners and 0.23 at
+  the crossings, against 0.24 and 0.30 with res_high_po. The specification's netlists use
+  res_high_po as their one resistor, and the kit's diffusion model carries no contact
+  resistance, so the ladder is res_high_po.
+- M3K's gate coupled to `vdd` (550 kOhm and 5 pF) as a canceller of M3P's term: the
+  TIA output's gain fell to 0.26 to 0.31 V/V, but the residual at 350 MHz rose to 0.29 to
+  0.41 with the split re-tuned.
+- A pfet in triode in the ladder, for a lag that follows the devices: 0.27 at best.
+- A pfet MOS capacitor in accumulation for `xcc`, well on `vss`: it acted as a smaller
+  capacitor than the old nfet one of the same area, and left the TIA 41 degrees at ss,
+  1.89 V, -40 C.
+
+**Compensation capacitor on `vss`.** A MIM of 27 um (1.46 pF) left 42.6 degrees at ss,
+1.89 V, -40 C, and 30 um (1.8 pF) left 343 MHz at ss_hot. The MIM grows with the cap
+corner, where the old nfet capacitor shrank with the oxide, so the two rows pull apart.
+29 um (1.68 pF) with RZ at 200 Ohm (was 140) gave 47.7 degrees and 372 MHz there, close to
+the old 48.2 degrees and 373 MHz.
+
+**RB and the start-up row.** With RB at 550 kOhm the g3p corner sat near 60 kHz, but
+g3p fell so far behind g3 during the 10 us supply ramp that the TIA output overshot, the
+offset loop wound up against the saturated outputs, and the outputs settled in 46.2 us
+at tt against 50. At 220 kOhm: 35.5 us at tt and 46.0 us at ff_hot. At 110 kOhm: 42.1 us
+at ff_hot and 31.5 us at ss_hot, with 0.06 to 0.13 uA/mV left at 1 MHz (0.02 to 0.07 at
+220 kOhm). RB is 110 kOhm, drawn as four rows of a serpentine.
+
+**A high-pass in the split.** To keep RB at 55 kOhm, the `vdd` side of the ladder was
+put behind 60 pF with a resistor to `vss`, a high-pass like M3P's own. It cut the
+figure at 1 MHz to 0.05 to 0.12, but the 60 pF in series took the coupling at 350 MHz
+down and left 0.25 at ff_hot. Dropped for its size and for the same figure.
+
+**Photodiode filter wired wrong.** The first `pd_filter` had the MOS capacitor's gate on
+`vss` and its drain on `pdbias`, so `pdbias` saw only a junction. The cathode moved with
+the photocurrent through 1 kOhm and the bandwidth fell to 152 MHz at tt. Fixed by the
+gate on `pdbias`.
+
+**Photodiode bias.** The review of the change found that 1 kOhm left the photodiode 0.3
+to 0.45 V of reverse bias at 500 uA, ss_cold and high R. `pd_filter` is now 500 Ohm and
+100 pF: the `headroom` bench prints the least `pdbias - in` over 0 to 500 uA, 715 mV at
+ss_cold, and the filter's own supply path is about 0.02 uA/mV above its 3.2 MHz corner.
