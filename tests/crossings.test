@@ -228,6 +228,26 @@ test broken-not-measured {a row not measured is a failure with its reason} -body
         [lindex [table_lines [crossings::report $data $info $benches]] 3]
 } -result {{fast {row "Bandwidth": not measured} fast {row "Bandwidth, stretch": not measured} fast {ac fast: ngspice: meas_nonsense: no such command available in ngspice; see build/crossings/fast/spec/ac/fast/run.log}} {| Bandwidth | at least 350 | MHz | **not measured** | 702 |}}
 
+test figures-shortened {a line of figures that signoff shortened is no failure} -body {
+    set dir [runs]
+    set log [file join $dir slow.log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set channel [open $log w]
+    puts -nonewline $channel [string map {"margin_mv=64\n" "margin_mv=64 and 6 more\n"} $text]
+    close $channel
+    failures $dir
+} -result {}
+
+test broken-shortened {an error line that ends like a shortened one is still a failure} -body {
+    set dir [runs]
+    set channel [open [file join $dir slow.log] a]
+    puts $channel "ac slow: ngspice: Error: no such vector and 6 more"
+    close $channel
+    failures $dir
+} -result {slow {ac slow: ngspice: Error: no such vector and 6 more}}
+
 test broken-row-absent {a row that one crossing lacks is a failure} -body {
     set dir [runs]
     set channel [open [file join $dir slow spec table.md] r]

@@ -183,7 +183,8 @@ proc crossings::show {values} {
     return [join $shown ", "]
 }
 
-# Bench lines of the signoff output that carry an error, not figures
+# Bench lines of the signoff output that carry an error, not figures. signoff
+# shortens a long line of figures with "and N more".
 proc crossings::bench_errors {log name benches} {
     set errors {}
     if {![file isfile $log]} {
@@ -192,7 +193,7 @@ proc crossings::bench_errors {log name benches} {
     foreach line [read_lines $log] {
         if {[regexp {^(\S+) ([^\s:]+)( [^:]*)?: (.*)$} $line -> bench corner at text]
                 && $bench in $benches && $corner eq $name
-                && ![regexp {^\w+=\S+(, \w+=\S+)*$} $text]} {
+                && ![regexp {^\w+=\S+(, \w+=\S+)*( and \d+ more)?$} $text]} {
             lappend errors $line
         }
     }
