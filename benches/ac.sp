@@ -10,6 +10,8 @@ ipd pdbias in dc 5u ac 1
 vrin in pin dc 0
 xdut pin pdbias outp outn los iref vdd vss oshtia_rx
 
+.options klu
+
 .control
 ac dec 40 10k 5g
 

@@ -6,6 +6,8 @@ oshtia headroom: least VDS - VDSAT in the signal path, dark to full light
 ipd pdbias in dc 0
 xdut in pdbias outp outn los iref vdd vss oshtia_rx
 
+.options klu
+
 .control
 * every finger of the signal path, found by its terminals in tools/headroom.tcl
 .include headroom_devices.inc

@@ -14,6 +14,8 @@ vosn os_corrn corrn dc 0 ac {vac_os} 180
 iosp vss os_corrp dc 0 ac {iac_os}
 iosn vss os_corrn dc 0 ac {iac_os} 180
 
+.options klu
+
 .control
 op
 let vos_mv = 1000 * (v(outp) - v(outn))

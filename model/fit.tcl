@@ -360,6 +360,7 @@ proc fit::front_deck {} {
         "cw_in in vss 30f" \
         "cw_x x vss 10f" \
         "cw_tia tia_out vss 20f" \
+        ".options klu" \
         "" \
         "* converter, loaded by the first stage and that by the second" \
         "xs2d tia_out c0p c0n corrp corrn nbias vdd vss s2d" \
@@ -506,6 +507,7 @@ proc fit::chain_deck {} {
         "" \
         "ipd pdbias in dc $ipd ac 1" \
         "xdut [receiver_nodes] oshtia_rx" \
+        ".options klu" \
         "" \
         ".control" \
         "ac $sweep" \

@@ -323,6 +323,7 @@ proc los::chain_deck {} {
         "" \
         "ipd pdbias in dc $ipd ac 1" \
         "xdut $nodes oshtia_rx" \
+        ".options klu" \
         "* test currents into the TIA output and the converter's outputs" \
         "itia vss xdut.xcore.tia_out dc 0 ac 0" \
         "itest xdut.xcore.c0n xdut.xcore.c0p dc 0 ac 0" \
