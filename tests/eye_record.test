@@ -153,7 +153,7 @@ test eye_record-4.4 {missing run files and a garbled light} -body {
 test eye_record-5.1 {run folders of the supply records, every parameter by name} -body {
     list [record::folder ripple out tt 1] [record::folder ripple out ff_hot 250] \
         [record::folder step out ss_cold 50]
-} -result {out/spec/ripple/tt_ipp_1e-05_ripple_mhz_1.0_ripple_vpp_0.01 out/spec/ripple/ff_hot_ipp_1e-05_ripple_mhz_250.0_ripple_vpp_0.01 out/spec/ripple/ss_cold_ipp_1e-05_step_mv_50.0}
+} -result {out/spec/ripple/tt_ipp_1e-05_ripple_mhz_1.0_ripple_vpp_0.01 out/spec/ripple/ff_hot_ipp_1e-05_ripple_mhz_250.0_ripple_vpp_0.01 out/spec/ripple/ss_cold_ipp_1e-05_ripple_mhz_1.0_ripple_vpp_0.0_step_mv_50.0}
 
 test eye_record-5.2 {ripple report: rows by frequency, a failure labelled in MHz} -setup {
     set ::name ripple

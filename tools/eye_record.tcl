@@ -10,7 +10,8 @@ namespace eval record {
     variable jobs 2
 
     # Each record: its configuration, bench and parameter, parameters held for
-    # every run, the corners, the figures that each value of the parameter
+    # every run (every parameter that the bench's rows set, so that theirs do not
+    # multiply the runs), the corners, the figures that each value of the parameter
     # prints, and how a value is labelled (its scale and unit). ff_hot gives
     # the driver's slowest edges (at 10 uApp, where the last stage swings
     # least) and the chain's least gain; ff_cold the dual channel's worst AC
@@ -31,7 +32,7 @@ namespace eval record {
             fixed {ipp 10e-6 ripple_vpp 10e-3} corners {tt ss_cold ss_hot ff_cold ff_hot} \
             label {1 MHz} runs [dict create 1 $eye 10 $eye 100 $eye 250 $eye]] \
         step [dict create config signoff/oshtia.toml bench ripple param step_mv \
-            fixed {ipp 10e-6} corners {tt ss_cold ss_hot ff_cold ff_hot} \
+            fixed {ipp 10e-6 ripple_vpp 0 ripple_mhz 1} corners {tt ss_cold ss_hot ff_cold ff_hot} \
             label {1 mV} runs [dict create 10 $eye 50 $eye]]]
 }
 
