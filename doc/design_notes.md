@@ -667,6 +667,14 @@ the most from 1 to 350 MHz in uA/mV.
 | 2. and the converter's reference capacitor split, 0.55 of it to `vdd` | 0.90 | 0.71 | 0.78 | 0.91 | 1.02 |
 | 3. and 250 Ohm in series with the `vdd` part, 4/7 of it | 0.18 | 0.10 | 0.19 | 0.23 | 0.26 |
 | 4. a two-pole ladder in place of the 250 Ohm | 0.12 | 0.21 | 0.13 | 0.11 | 0.24 |
+| as built: attempt 4 with RB at 110 kOhm and the photodiode filter at 500 Ohm and 100 pF | 0.120 | 0.212 | 0.131 | 0.132 | 0.236 |
+
+The last row is the CI run that the README names, where the figure is largest at 350 MHz at ff_hot and ss_cold and at 1 MHz at ff_cold (0.13,
+the residual of M3P's high-pass, below). The goal of 0.1 uA/mV is missed at every corner.
+At the crossings (`doc/crossings.md`) the figure reaches 0.295 at ss, 1.89 V, -40 C, 0.268
+at ff, 1.71 V, 125 C and 0.259 at ff, 1.89 V, -40 C with high R and C, which
+`signoff/pending` lists: there the TIA's bandwidth (617 and 393 MHz) moves its roll-off
+away from the ladder's, which follows only the resistor and capacitor corners.
 
 Attempt 1 took the rising paths out, and M3P's flat term was left. Attempt 2 cancelled
 it below 30 MHz (0.01 to 0.07 uA/mV at 1 and 10 MHz) but not above: the TIA output's
@@ -718,3 +726,69 @@ gate on `pdbias`.
 to 0.45 V of reverse bias at 500 uA, ss_cold and high R. `pd_filter` is now 500 Ohm and
 100 pF: the `headroom` bench prints the least `pdbias - in` over 0 to 500 uA, 715 mV at
 ss_cold, and the filter's own supply path is about 0.02 uA/mV above its 3.2 MHz corner.
+
+**Start-up at the crossings.** With RB at 110 kOhm the outputs settle in 42.1 us at
+ff_hot, and in 48.2 and 49.9 us at ff with high R and C at 1.71 and 1.89 V, 125 C
+(`doc/crossings.md`), against 50 us. The split reference adds to it as well as RB: with
+RB at 55 kOhm and the split in place ff_hot read 39.9 us, against 33.6 us before the
+change. The row is met everywhere, with little room at hot and high R and C.
+
+**Supply steps.** `make ripple` records steps of the board's supply in 1 ns at 300 ns,
+inside the measured bits (`doc/supply_step.md`). A 10 mV step costs no bit at any corner
+(at most 0.127 UI, ss_cold). A 50 mV step costs 3 bits at tt, 50 at ss_cold, 30 at
+ff_cold and 4 at ff_hot, and none at ss_hot (0.46 UI). Its energy lies mostly below
+1 MHz, where the residual of M3P's high-pass against the reference's RC is largest
+(0.12 to 0.15 uA/mV at 100 kHz), so 50 mV moves the input by about as much as the
+5 uA half swing of 10 uApp. A larger RB would lower that residual, but it fails the
+start-up row (above). The first run of the step record also carried the ripple rows'
+10 mVpp sine, because a bench runs every combination of its rows' parameters; the record
+now holds those parameters (no sine) as well.
+
+## Bench time
+
+CI took 57 min 27 s of wall time on this machine with the supply rows added (`make
+check` in the work tree just before 48a7c74, with the circuits of that commit and the
+benches as they were before the cuts below, and a few runs of other trees beside it in
+its first ten minutes). One `eye` run at tt takes 190 s of ngspice here, where the README's
+earlier record gave 79 to 102 s, and the eight jobs of a full run share four cores' worth
+of throughput, so a run here is about twice as long as on the machine of the earlier
+records. The figures below are the sums over each bench's runs of the time from a run's
+first file to its last, under the full load of that CI run:
+
+| Bench | Runs | Sum of run times (s) |
+|---|---|---|
+| `los` (5 corners and 30 samples) | 35 | 6590 |
+| `mb_sweep` | 5 | 3625 |
+| `eye` | 10 | 2665 |
+| `loops` (5 corners, both supply ends) | 15 | 1935 |
+| `startup` | 5 | 1928 |
+| `offset` (5 corners and 30 samples) | 35 | 1070 |
+| `model` | 5 | 1033 |
+| `headroom` (5 corners, both supply ends) | 15 | 969 |
+| `driver` | 5 | 895 |
+| `ripple` | 3 | 683 |
+| `noise` (5 corners, both supply ends) | 15 | 522 |
+| `chan` | 2 | 247 |
+| `ac` | 5 | 171 |
+
+What was cut, each checked against the figures it gave before:
+
+- `mb_sweep` runs a coarse pass of six widths, a factor of about 4 apart, and then the
+  grid's neighbours of the least until both are run: 8 to 10 runs where it had 17, with
+  the same least and ratio at tt.
+- The rows at both supply ends take the TIA margin from `tia_loop`, the TIA's Tian probe
+  alone (`benches/tia_probe.ctl`, which `loops` sources too), in place of all three loops:
+  47.545 degrees at ss, 1.89 V, -40 C either way.
+- `startup` runs 150 us with KLU, where it ran 300 us without: 42.108 us at ff_hot either
+  way, in 2 minutes where it took 6.5 under load.
+- The `los` bench's stepped PRBS7 runs at a 100 ps step ceiling, where it had 50 ps: the
+  levels move by less than 0.1 % at tt and ss_hot, and a run is a fifth shorter.
+- KLU in the decks that solve the chain's operating point several times (`ac`, `offset`,
+  `headroom`, and the chain decks of `los`, `driver` and `model`) and in `dual_ac`: the
+  same figures at tt for `ac`, `offset`, `headroom`, `driver` and `dual_ac`, and the
+  model's fitted parameters within 0.1 % (its operating point converges to a slightly
+  different point within ngspice's tolerance). The chain deck of `los` takes 31 s where it
+  took 50.
+
+KLU gave nothing in `loops` (3 min 12 s against 3 min 10 s at tt) and in the `los` block
+decks, so those stay with the default solver.
