@@ -80,7 +80,7 @@ the bench or run that now shows it. Nothing was eased to close a case.
        simulate the extracted netlists, and the three rows are judged on them.
        Until then the layout is on the pending list.
      - Built. The CI run named in the README judges the three rows on the
-       extracted core at every corner (worst 66.7 dBOhm, 380 MHz, 360 nA).
+       extracted core at every corner (worst 66.6 dBOhm, 369 MHz, 387 nA).
    * - 9
      - Once the core is drawn, the chain benches simulate flat extracted
        netlists with renumbered devices, so the noise shares and the headroom
@@ -206,7 +206,7 @@ the kit's device figures, and nothing was simulated.
        ``make los-noise`` at tt and ff_hot
        (``doc/los_noise.md``, schematic), where ``los`` stays asserted with no
        crossing; the ``driver_squelch`` row (``sq`` held high at 500 uApp,
-       8.1 to 9.3 mVppd at the five corners) and the ``chan`` bench's eye at
+       8.1 to 9.4 mVppd at the five corners) and the ``chan`` bench's eye at
        the pads at tt, which fails on any assertion, in the CI run named in
        the README.
    * - 18
@@ -217,8 +217,8 @@ the kit's device figures, and nothing was simulated.
      - Swing row at 300 mVppd or more at every corner, tail near 7 mA, the
        driver's bias branch in the budget, and the whole channel's power as a
        row of its own.
-     - ``driver_swing`` at the five corners (329 mVppd at worst, ff_cold,
-       from a 6.9 mA tail) and ``chan_power`` at tt (24.9 and 25.5 mW), in the
+     - ``driver_swing`` at the five corners (326 mVppd at worst, ff_cold,
+       from a 6.9 mA tail) and ``chan_power`` at tt (24.9 and 25.9 mW), in the
        CI run named in the README.
    * - 19
      - The last stage's output common mode is about 1.14 V at ss_hot, so a pair
@@ -232,7 +232,7 @@ the kit's device figures, and nothing was simulated.
        200 fF or less, so the rows into 200 fF on ``oshtia_rx`` stand for it.
      - ``driver_cin`` at the five corners (190 fF at worst, ff_cold) in the
        CI run named in the README. The sink's headroom is printed by the
-       ``driver`` bench: 12 mV at ss_hot balanced, and -79 mV for about 170 ps
+       ``driver`` bench: 11 mV at ss_hot balanced, and -78 mV for about 170 ps
        at each crossing during the data, with every driver row still met
        (``doc/design_notes.md``, CML driver).
    * - 20

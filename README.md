@@ -10,7 +10,8 @@ limiting stage raises `los` while the light carries no data. The channel for the
 `los`, and `oshtia_dual` lays two channels side by side on one pair of supply pins. It
 runs from 1.71 to 1.89 V and from -40 to 125 C. Every bench feeds `vdd` and `vss`
 through a bond wire of 0.2 Ohm and 1 nH each, and each channel carries a damped 200 pF
-of decoupling (`decap`).
+of decoupling (`decap`). The photodiode's cathode goes to the chip's `pdbias` pin, which
+`pd_filter` feeds from `vdd`, and must not go to a supply of its own.
 
 ```
  photodiode                                                                  200 fF each
@@ -33,11 +34,11 @@ of decoupling (`decap`).
 ## Results
 
 Figures of the full sign-off run that `make check` makes, run by `.ci/run` from a fresh
-clone of commit 099dfbe with an empty HOME on 2026-12-21. Its verdicts were SIGNOFF PASS
-for `signoff/oshtia.toml`, `signoff/rgc_core.toml` and `signoff/rgc_pair.toml`, with 411
-tcltest cases passed. A last run at e711c18, after which only documents changed, took
-22 min 28 s with nothing beside it and gave the same verdicts and every figure the same.
-Every bench feeds the supply and ground pins through their bond
+clone of commit cea1cd3 with an empty HOME on 2026-12-22. Its verdicts were SIGNOFF PASS
+for `signoff/oshtia.toml`, `signoff/rgc_core.toml` and `signoff/rgc_pair.toml`, with 423
+tcltest cases passed. That commit has the present circuits, benches and limits, the
+supply-rejection change among them; after it only documents and `signoff/pending`
+changed. Every bench feeds the supply and ground pins through their bond
 wires, with one channel's decoupling on the chip. Every chain figure comes from the
 transistor chain with the RGC core (`rgc_input`, `fb_amp`) extracted from its layout and
 the other blocks, the LOS detector and the driver among them, as schematics with junction
@@ -52,53 +53,54 @@ rows simulate the extracted `rgc_pair` with the other blocks as schematics. The
 
 | Row | Limit | tt | Worst, at | Netlist | Status |
 |---|---|---|---|---|---|
-| Transimpedance of TIA and converter at 50 MHz | at least 60 dBOhm | 68.9 | 66.7, ff_hot | core extracted | met |
-| -3 dB bandwidth with 1 pF | at least 350 MHz (stretch 450) | 475 | 373, ss_hot | core extracted | met, stretch missed at ss_cold, ss_hot and ff_hot |
-| Low-frequency corner of the chain | 300 to 1000 kHz | 496 | 373, ss_hot; 659 at most | core extracted | met |
-| Input noise, 1 kHz to 350 MHz | at most 400 nA (stretch 300) | 326 | 376, ff_hot | core extracted | met, stretch missed at every corner but ss_cold |
+| Transimpedance of TIA and converter at 50 MHz | at least 60 dBOhm | 68.8 | 66.6, ff_hot | core extracted | met |
+| -3 dB bandwidth with 1 pF | at least 350 MHz (stretch 450) | 503 | 369, ss_hot | core extracted | met, stretch missed at ss_cold, ss_hot and ff_hot |
+| Low-frequency corner of the chain | 300 to 1000 kHz | 478 | 353, ss_hot; 642 at most | core extracted | met |
+| Input noise, 1 kHz to 350 MHz | at most 400 nA (stretch 300) | 326 | 387, ff_hot | core extracted | met, stretch missed at every corner but ss_cold |
 | MB width against the sweep's minimum | at most 1.10 | 1.0000 | 1.0009, ff_cold | core extracted | met |
-| Output swing at 10 uApp, single-ended | at least 250 mVpp | 961 | 555, ff_hot | core extracted | met |
-| Data-dependent jitter at 10 and 500 uApp | at most 0.2 UI | 0.024, 0.071 | 0.082, ss_hot at 500 uApp | core extracted | met |
+| Output swing at 10 uApp, single-ended | at least 250 mVpp | 960 | 555, ff_hot | core extracted | met |
+| Data-dependent jitter at 10 and 500 uApp | at most 0.2 UI | 0.023, 0.072 | 0.083, ss_hot at 500 uApp | core extracted | met |
 | Bits wrong at the eye centre, 10 and 500 uApp | 0 | 0 | 0, every corner | core extracted | met |
-| Supply power at 1.8 V, 27 C, LOS detector included | at most 28 mW | 12.6, 13.1 | | core extracted | met |
-| Residual output offset, 30 samples, 3 sigma | at most 20 mV | -11.8 to 12.0 | | core extracted | met |
-| TIA loop phase margin | at least 45 deg | 57.1 | 54.2, ss_hot | core extracted | met |
-| RGC loop phase margin | at least 45 deg | 97.0 | 92.6, ff_cold | core extracted | met |
+| Supply power at 1.8 V, 27 C, LOS detector included | at most 28 mW | 12.6, 13.5 | | core extracted | met |
+| Residual output offset, 30 samples, 3 sigma | at most 20 mV | -8.5 to 9.1 | | core extracted | met |
+| TIA loop phase margin | at least 45 deg | 55.8 | 54.5, ff_cold | core extracted | met |
+| RGC loop phase margin | at least 45 deg | 97.1 | 92.6, ff_cold | core extracted | met |
 | Offset loop phase margin | at least 45 deg | 89.4 | 88.2, ss_hot | core extracted | met |
-| Settling after a supply ramp | at most 50 us | 26.7 | 33.6, ff_hot | core extracted | met |
-| Model bandwidth against the transistors | at most 10 % | 1.61 | 3.26, ff_cold | model against core extracted | met |
-| Model bandwidth, `in` to the outputs (project row) | at least 300 MHz | 409 | 333, ss_hot | model | met |
-| LOS deassert level (project row) | at most 10 uApp | 5.30 | 7.89, ff_hot | schematic, TIA gain from core extracted | met |
-| LOS assert level (project row) | at least 2 uApp | 3.98 | 2.70, ss_cold | schematic, TIA gain from core extracted | met |
-| LOS hysteresis (project row) | 1 to 6 dB | 2.49 | 2.44, ss_cold; 2.60 at most | schematic, TIA gain from core extracted | met |
-| LOS deassert level, 30 mismatch samples at tt (project row) | at most 10 uApp in each | 4.18 to 5.86 | 5.86, sample 11 | schematic, TIA gain from the nominal chain | met |
-| LOS assert level, 30 mismatch samples at tt (project row) | at least 2 uApp in each | 2.96 to 5.27 | 2.96, sample 23 | schematic, TIA gain from the nominal chain | met |
-| LOS assert and deassert times, 0 to 10 uApp and back and 500 uApp to dark, from `make los-times` at 8fe65ef (no row) | at most 100 us (goal 10) | 0.009, 0.35 | 2.09 us, ss_hot after 500 uApp | model | met |
-| LOS with seeded noise alone, from `make los-noise` at 8fe65ef (no row) | stays asserted | no toggle | no toggle at tt and ff_hot | schematic, noise from `.noise` of core extracted | met |
+| Settling after a supply ramp | at most 50 us | 30.7 | 42.1, ff_hot | core extracted | met |
+| Model bandwidth against the transistors | at most 10 % | 0.31 | 3.56, ss_cold | model against core extracted | met |
+| Model bandwidth, `in` to the outputs (project row) | at least 300 MHz | 420 | 312, ss_hot | model | met |
+| LOS deassert level (project row) | at most 10 uApp | 5.36 | 7.97, ff_hot | schematic, TIA gain from core extracted | met |
+| LOS assert level (project row) | at least 2 uApp | 4.04 | 2.75, ss_cold | schematic, TIA gain from core extracted | met |
+| LOS hysteresis (project row) | 1 to 6 dB | 2.46 | 2.40, ss_cold; 2.58 at most | schematic, TIA gain from core extracted | met |
+| LOS deassert level, 30 mismatch samples at tt (project row) | at most 10 uApp in each | 3.90 to 7.25 | 7.25, sample 5 | schematic, TIA gain from the nominal chain | met |
+| LOS assert level, 30 mismatch samples at tt (project row) | at least 2 uApp in each | 2.95 to 5.20 | 2.95, sample 16 | schematic, TIA gain from the nominal chain | met |
+| LOS assert and deassert times, 0 to 10 uApp and back and 500 uApp to dark, from `make los-times` at 8fe65ef, before the supply-rejection change (no row) | at most 100 us (goal 10) | 0.009, 0.35 | 2.09 us, ss_hot after 500 uApp | model | met |
+| LOS with seeded noise alone, from `make los-noise` at 8fe65ef, before the supply-rejection change (no row) | stays asserted | no toggle | no toggle at tt and ff_hot | schematic, noise from `.noise` of core extracted | met |
 | Sensitivity at a bit error ratio of 1e-12, from `make long-eyes` at 91338f1, before the supply pins (estimate, no row) | | 6.23 uApp | 7.25 uApp, ff_hot | model ISI, `.noise` of core extracted | not rerun since |
 | Driver: differential swing at the pads, 10 and 500 uApp (project row) | at least 300 mVppd | 359, 357 | 326, ff_cold | schematic, converter levels from core extracted | met |
-| Driver: jitter at the pads (project row) | at most 0.2 UI | 0.0006, 0.0025 | 0.0056, ss_hot | schematic, converter levels from core extracted | met |
+| Driver: jitter at the pads (project row) | at most 0.2 UI | 0.0006, 0.0024 | 0.0057, ss_hot | schematic, converter levels from core extracted | met |
 | Driver: bits wrong at the pads (project row) | 0 | 0 | 0, every corner | schematic, converter levels from core extracted | met |
-| Driver: 20 to 80 % rise and fall at the pads (project rows) | at most 250 ps | 135, 129 | 242, ff_hot at 10 uApp | schematic, converter levels from core extracted | met |
+| Driver: 20 to 80 % rise and fall at the pads, first stage driven by sharp edges (project rows) | at most 250 ps | 135, 129 | 242, ff_hot at 10 uApp | schematic, converter levels from core extracted | met; the whole channel fails it at ff_hot, 10 uApp (`signoff/pending`) |
 | Driver: output resistance a side at 250 MHz (project row) | 40 to 60 Ohm | 49.0 to 50.8 | 41.1, ff_cold; 59.7, ss_hot | schematic | met |
 | Driver: input capacitance a side at 250 MHz (project row) | at most 200 fF | 180 | 190, ff_cold | schematic | met |
 | Driver: pad swing with `sq` high at 500 uApp (project row) | at most 20 mVppd | 8.6 | 9.4, ss_hot | schematic | met |
-| Power of `oshtia_chan` at 1.8 V, 27 C (project row) | at most 28 mW | 24.9, 25.5 | | core extracted | met |
-| `oshtia_chan`: bits wrong and jitter at the pads, tt (project rows) | 0, at most 0.2 UI | 0, 0.038 and 0.069 | | core extracted | met |
-| `oshtia_chan` eye at tt and ff_hot, from `make chan-eye` at 8fe65ef (no row) | no wrong bit, at most 0.2 UI | 0, 0.038 and 0.069 | 0, 0.079 UI, 329 mVppd, ff_hot | core extracted | met |
-| Input-referred supply sensitivity, most from 1 to 350 MHz (printed, no row) | | 1.23 uA/mV | 1.37, ff_hot | core extracted | printed |
-| Pair's coupling, converters' outputs, worst from 1 to 500 MHz (project row, `rgc_pair`) | at most -40 dB | -45.4 | -41.6, ss_hot | pair extracted | met |
-| AC crosstalk of `oshtia_dual`, worst from 1 to 350 MHz (goal, gates nothing) | at most -30 dB | -49.1 | -46.3, ff_cold | pair extracted | met |
-| Victim's eye at 10 uApp with the other channel at 500 uApp, from `make dual-eye` at 8fe65ef (no row) | no wrong bit, at most 0.2 UI | 0, 0.099 | 0, 0.114 UI, ff_cold; los held low lit and high dark | pair extracted | met |
+| Power of `oshtia_chan` at 1.8 V, 27 C (project row) | at most 28 mW | 24.9, 25.9 | | core extracted | met |
+| `oshtia_chan`: bits wrong and jitter at the pads, tt (project rows) | 0, at most 0.2 UI | 0, 0.029 and 0.071 | | core extracted | met |
+| `oshtia_chan` eye at tt and ff_hot, from `make chan-eye` at 8fe65ef, before the supply-rejection change (no row) | no wrong bit, at most 0.2 UI | 0, 0.038 and 0.069 | 0, 0.079 UI, 329 mVppd, ff_hot | core extracted | met |
+| Input-referred supply sensitivity, most from 1 to 350 MHz (project row) | at most 0.25 uA/mV (goal 0.1) | 0.120 | 0.236, ff_hot | core extracted | met, goal missed at every corner |
+| `oshtia_chan` with 10 mVpp on the board's supply at 1, 10 and 100 MHz, 10 uApp, tt: bits wrong and jitter at the pads (project rows) | 0, at most 0.2 UI | 0, 0.050 to 0.083 | 0.083, 10 MHz | core extracted | met |
+| Pair's coupling, converters' outputs, worst from 1 to 500 MHz (project row, `rgc_pair`) | at most -40 dB | -61.8 | -59.6, ss_cold | pair extracted | met |
+| AC crosstalk of `oshtia_dual`, worst from 1 to 350 MHz (goal, gates nothing) | at most -30 dB | -71.1 | -61.7, ss_cold | pair extracted | met |
+| Victim's eye at 10 uApp with the other channel at 500 uApp, from `make dual-eye` at 8fe65ef, before the supply-rejection change (no row) | no wrong bit, at most 0.2 UI | 0, 0.099 | 0, 0.114 UI, ff_cold; los held low lit and high dark | pair extracted | met |
 | Planted faults, each turning its item failing | 4 | | | | all caught |
 | Least VDS - VDSAT, 0 to 500 uA (project row) | at least 50 mV | 221 | 66, ss_cold | core extracted | met |
-| The same at 1.71 and 1.89 V (project row) | at least 50 mV | 165, 210 | 66, ss_cold at 1.71 V | core extracted | met |
-| Input noise at 1.71 and 1.89 V (project row) | at most 400 nA | 322, 328 | 378, ff_hot at 1.71 V | core extracted | met |
-| TIA loop phase margin at 1.71 and 1.89 V (project row) | at least 45 deg | 58.0, 56.4 | 48.2, ss_cold at 1.89 V | core extracted | met |
+| The same at 1.71 and 1.89 V (project row) | at least 50 mV | 164, 210 | 66, ss_cold at 1.71 V | core extracted | met |
+| Input noise at 1.71 and 1.89 V (project row) | at most 400 nA | 321, 328 | 387, ff_hot at 1.89 V | core extracted | met |
+| TIA loop phase margin at 1.71 and 1.89 V (project row) | at least 45 deg | 57.6, 54.6 | 47.5, ss_cold at 1.89 V | core extracted | met |
 | Offset loop gain at 1 Hz (project row) | at least 5 | 580 | 196, ff_hot | core extracted | met |
 | res_high_po noise against 4kT/R (project row) | 0.95 to 1.05 | 1.000 | 1.000 | lone resistor | met |
 | RGC input resistance at 1 MHz, block alone (project row, `rgc_core`) | at most 30 Ohm | 15.5 | 23.8, ss_hot | extracted | met |
-| Feedback amplifier open-loop gain at 1 MHz, block alone (project row, `rgc_core`) | at least 26 dB | 30.0 | 29.4, ss_hot | extracted | met |
+| Feedback amplifier open-loop gain at 1 MHz, block alone (project row, `rgc_core`) | at least 26 dB | 30.3 | 29.6, ss_hot | extracted | met |
 | DRC (KLayout and Magic) and LVS of `rgc_input`, `fb_amp` and `rgc_pair` | zero errors, match | | | layout | passed |
 
 The rows of `signoff/oshtia.toml` hold at the five corners tt (1.8 V, 27 C), ss_cold
@@ -111,12 +113,14 @@ The two block rows of `signoff/rgc_core.toml` run at tt, ss_hot and ff_cold.
 
 The crossings of process and passives that CI does not run (sf and fs, slow with low R
 and C, fast with high R and C) are in `doc/crossings.md`, written by `make crossings` at
-commit 8fe65ef, which has the circuits of the run above, with the `los` and `driver`
+commit c739a15, which has the circuits of the run above, with the `los` and `driver`
 benches at every crossing too. Every row is met there with the RGC core extracted, with at
-worst 379 nA of noise, 372 MHz of bandwidth, 56 mV of headroom, 48.2 degrees of TIA margin
-and LOS levels of 8.26 uApp (deassert) and 2.57 uApp (assert), except the two stretch rows
-and the driver's edges at ff, 1.71 V and 125 C: 260.3 ps against 250 at 10 uApp, which
-`signoff/pending` lists. The crossings ran four at a time in 28 minutes.
+worst 397 nA of noise, 353 MHz of bandwidth, 56 mV of headroom, 47.5 degrees of TIA
+margin, 49.9 us of settling and LOS levels of 8.38 uApp (deassert) and 2.61 uApp
+(assert), except the stretch rows, the driver's edges at ff, 1.71 V and 125 C (260.2 ps
+against 250 at 10 uApp) and the supply sensitivity at three crossings (0.259 to
+0.295 uA/mV against 0.25), which `signoff/pending` lists. The crossings ran four at a
+time in 43 min 46 s.
 
 The second channel has its own configuration, `signoff/rgc_pair.toml`, because only
 there is the pair of cores a drawn cell whose extraction the benches simulate: DRC and LVS
@@ -162,11 +166,11 @@ each drawn finger. One `eye` transient takes about 1.5 minutes of CPU at a 50 ps
 ceiling with KLU, against 7 minutes at the 10 ps ceiling it had before
 (`doc/design_notes.md`, Eye transient time), one `los` run about 80 s, one `driver` run
 about 70 s, one `chan` run (the whole channel with the pads) about 170 s and one `dual_ac`
-run 1.5 to 4.5 minutes. The run named under Results took 25 min 41 s of wall time from a
-fresh clone on this machine's eight cores with nothing beside it, and the last run at
-e711c18 22 min 28 s; `make signoff` runs the
+run 1.5 to 4.5 minutes. The run named under Results took 10 min 34 s of wall time from a
+fresh clone on this machine's eight cores with nothing beside it; `make signoff` runs the
 three configurations at once, so the pair's runs share the cores with the receiver's.
-The make targets outside CI ran together after it, so their times are longer than alone:
+The make targets outside CI ran together after the CI run at 099dfbe, so their times are
+longer than alone:
 `make chan-eye` 9 minutes, `make dual-eye` 15, `make los-times` 16, `make los-step` 15 and
 `make los-noise` 12. `make los-times`, `make los-step` and `make los-noise` started while
 the design notes had edits not yet committed (documents only), which their records note.
@@ -190,19 +194,20 @@ size beside the device. `cells/oshtia_rx.spice` wires them with estimated wire l
 |---|---|---|
 | `bias` | nfet and pfet mirror masters fed by the 50 uA bench reference | `iref nbias pbias vdd vss` |
 | `rgc_input` | common-gate M1, booster MB with load RB, M1 bias sink MS, X load MP, filtered local masters | `in sense x boost gate nbias pbias vdd vss` |
-| `fb_amp` | follower M2, class-AB gain stage (M3 with the pfet pull-up M3P whose gate follows M2 through 5 pF), MOS-capacitor compensation, pfet follower M4, feedback RF | `x fb out nbias vdd vss` |
-| `s2d` | nfet pair, second input through a 0.5 MHz RC low-pass, split resistive loads | `in outp outn corrp corrn nbias vdd vss` |
+| `fb_amp` | follower M2, class-AB gain stage (M3 with the pfet pull-up M3P whose gate follows M2 through 5 pF), MIM compensation to `vss`, pfet follower M4, feedback RF | `x fb out nbias vdd vss` |
+| `s2d` | nfet pair, second input through a 0.5 MHz RC low-pass whose capacitor is split 3/7 to `vss` and 4/7 to `vdd` behind a two-pole ladder, split resistive loads | `in outp outn corrp corrn nbias vdd vss` |
 | `la_stage` | resistively loaded nfet pair with neutralization (three instances) | `inp inn outp outn nbias vdd vss` |
 | `offset_loop` | RC integrator with floating capacitors around a small amplifier, correction pair into the converter loads | `inp inn corrp corrn nbias vdd vss` |
 | `los_detector` | preamp, weak-inversion full-wave max-detector into a 1 us RC, replica on a resistor string whose tap `los` switches for the hysteresis, comparator, CMOS output | `inp inn los nbias vdd vss` |
 | `cml_driver` | nfet pair into 50 Ohm res_high_po back-terminations, 7 mA sink mirrored from `nbias`, a pfet that lifts the common node and steers the tail into padn while `sq` is high | `inp inn padp padn sq nbias vdd vss` |
 | `decap` | 200 pF of nfet gate oxide behind 4.6 Ohm of res_high_po, one channel's supply decoupling, in the benches' supply | `vdd vss` |
+| `pd_filter` | 500 Ohm of res_high_po from `vdd` and 100 pF of nfet gate oxide to `vss`: the photodiode's cathode supply | `pdbias vdd vss` |
 | `rgc_pair` | both channels' RGC cores, drawn side by side (`layout/rgc_pair.tcl`) | `in1 sense1 x1 boost1 gate1 fb1 out1 nbias1 pbias1 in2 ... pbias2 vdd vss` |
 | `oshtia_rest` | the channel around its RGC core: bias, converter, limiting stages, offset loop, LOS detector | `tia_out c0p c0n outp outn los iref nbias pbias os_corrp os_corrn corrp corrn vdd vss` |
-| `oshtia_core` | every block, with the three loop breaks and `nbias` as ports | `in outp outn los iref sense boost gate fb x os_corrp os_corrn corrp corrn nbias vdd vss` |
-| `oshtia_rx` | the receiver, loops closed, outputs for 200 fF | `in outp outn los iref vdd vss` |
-| `oshtia_chan` | the channel for the board: the receiver with `cml_driver` on its outputs, `sq` on `los` | `in padp padn los iref vdd vss` |
-| `oshtia_dual` | two channels on `rgc_pair`, sharing the supply pins | `in1 in2 padp1 padn1 padp2 padn2 los1 los2 iref1 iref2 vdd vss` |
+| `oshtia_core` | every block and `pd_filter`, with the three loop breaks and `nbias` as ports | `in pdbias outp outn los iref sense boost gate fb x os_corrp os_corrn corrp corrn nbias vdd vss` |
+| `oshtia_rx` | the receiver, loops closed, outputs for 200 fF | `in pdbias outp outn los iref vdd vss` |
+| `oshtia_chan` | the channel for the board: the receiver with `cml_driver` on its outputs, `sq` on `los` | `in pdbias padp padn los iref vdd vss` |
+| `oshtia_dual` | two channels on `rgc_pair`, sharing the supply pins, each with its `pd_filter` | `in1 in2 pdbias1 pdbias2 padp1 padn1 padp2 padn2 los1 los2 iref1 iref2 vdd vss` |
 
 The devices of the drawn core with their terminals, the operating points and the layout
 are described in [`doc/design.md`](doc/design.md).

@@ -85,14 +85,16 @@ at the chosen width is within 0.1 % of the sweep's least at every corner.
 | Pin | Direction | Description |
 |---|---|---|
 | `in` | input | photodiode anode; the photocurrent flows into this pin, which sits at 0.58 to 0.72 V |
+| `pdbias` | output | photodiode cathode, fed by `pd_filter` from `vdd` through 500 Ohm and held to `vss` by 100 pF above 3.2 MHz; it carries the photocurrent, and the photodiode keeps at least 715 mV of reverse bias up to 500 uA (ss_cold, 1.71 V, `headroom` bench) |
 | `outp`, `outn` | output | limited differential data, common mode 1.15 to 1.48 V over the corners, for 200 fF per side |
 | `los` | output | loss of signal, 1.8 V CMOS, high while the input carries less than the assert level and until it rises above the deassert level; benches load it with 100 fF |
 | `iref` | input | reference current, 50 uA into the pin |
 | `vdd` | supply | 1.71 to 1.89 V |
 | `vss` | ground | substrate and the p+ ring of the drawn core |
 
-The photodiode cathode goes to a clean supply of its own. The data sense is positive: more
-light drives `outp` above `outn`.
+The photodiode cathode goes to `pdbias`, which `pd_filter` feeds from `vdd`. It must not
+go to a supply of its own. The data sense is positive: more light drives `outp` above
+`outn`.
 
 ## Operating conditions
 
@@ -116,10 +118,13 @@ Mutual inductance between the wires and the pads' own capacitance are not modell
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` at commit 099dfbe on 2026-12-21, with
-the supply and ground pins on their bond wires and one channel's decoupling in every bench, from
+The figures come from the sign-off run of `.ci/run` at commit cea1cd3 on 2026-12-22, from
 a fresh clone with an empty HOME (verdict SIGNOFF PASS for `signoff/oshtia.toml`,
-`signoff/rgc_core.toml` and `signoff/rgc_pair.toml`), marked CI in the table, unless the table names another run. Min
+`signoff/rgc_core.toml` and `signoff/rgc_pair.toml`), marked CI in the table, unless the
+table names another run. That commit has the present circuits, the supply-rejection
+change among them (photodiode cathode on `pdbias`, compensation MIM to `vss`, the
+converter's split reference), and every bench has the supply and ground pins on their
+bond wires and one channel's decoupling. Min
 and max are taken over the five corners (and, for the supply rows, over both supply ends
 at each), and typ is tt. "Extracted" means the transistor chain with `rgc_input` and
 `fb_amp` extracted from their layout (capacitance) and the other blocks as schematics with
@@ -129,46 +134,48 @@ and `make los-times` described below.
 
 | Row | Limit | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Transimpedance of TIA and converter at 50 MHz | at least 60 | 66.7 (ff_hot) | 68.9 | 71.1 | dBOhm | extracted | CI |
-| -3 dB bandwidth with 1 pF | at least 350 (stretch 450) | 373 (ss_hot) | 475 | 586 | MHz | extracted | CI |
-| Low-frequency corner of the chain | 300 to 1000 | 373 (ss_hot) | 496 | 659 | kHz | extracted | CI |
-| Input-referred noise, 1 kHz to 350 MHz | at most 400 (stretch 300) | 279 | 326 | 378 (ff_hot, 1.71 V) | nA rms | extracted | CI |
+| Transimpedance of TIA and converter at 50 MHz | at least 60 | 66.6 (ff_hot) | 68.8 | 71.0 | dBOhm | extracted | CI |
+| -3 dB bandwidth with 1 pF | at least 350 (stretch 450) | 369 (ss_hot) | 503 | 649 | MHz | extracted | CI |
+| Low-frequency corner of the chain | 300 to 1000 | 353 (ss_hot) | 478 | 642 | kHz | extracted | CI |
+| Input-referred noise, 1 kHz to 350 MHz | at most 400 (stretch 300) | 271 | 326 | 387 (ff_hot) | nA rms | extracted | CI |
 | Input noise at the chosen MB width over the sweep's least | at most 1.10 | 1.0000 | 1.0000 | 1.0009 (ff_cold) | | extracted | CI |
-| Output swing at 10 uApp, single-ended, 200 fF | at least 250 | 555 (ff_hot) | 961 | 1136 | mVpp | extracted | CI |
-| Data-dependent jitter, PRBS7 at 10 uApp | at most 0.2 | 0.024 | 0.024 | 0.040 (ss_hot) | UI | extracted | CI |
-| Data-dependent jitter, PRBS7 at 500 uApp | at most 0.2 | 0.059 | 0.071 | 0.082 (ss_hot) | UI | extracted | CI |
+| Output swing at 10 uApp, single-ended, 200 fF | at least 250 | 555 (ff_hot) | 960 | 1135 | mVpp | extracted | CI |
+| Data-dependent jitter, PRBS7 at 10 uApp | at most 0.2 | 0.021 | 0.023 | 0.027 (ff_hot) | UI | extracted | CI |
+| Data-dependent jitter, PRBS7 at 500 uApp | at most 0.2 | 0.034 | 0.072 | 0.083 (ss_hot) | UI | extracted | CI |
 | Bits wrong at the eye centre, 10 and 500 uApp | 0 | 0 | 0 | 0 | bits | extracted | CI |
-| Supply power at 1.8 V and 27 C, 10 and 500 uApp, LOS detector included | at most 28 | | 12.6, 13.1 | | mW | extracted | CI |
-| Residual output offset, 3 sigma of 30 fixed-seed samples, tt | -20 to 20 | -11.8 | | 12.0 | mV | extracted | CI |
-| TIA loop phase margin | at least 45 | 48.2 (ss_cold, 1.89 V) | 57.1 | 63.4 | deg | extracted | CI |
-| RGC booster loop phase margin | at least 45 | 92.6 (ff_cold) | 97.0 | 101.0 | deg | extracted | CI |
+| Supply power at 1.8 V and 27 C, 10 and 500 uApp, LOS detector included | at most 28 | | 12.6, 13.5 | | mW | extracted | CI |
+| Residual output offset, 3 sigma of 30 fixed-seed samples, tt | -20 to 20 | -8.5 | | 9.1 | mV | extracted | CI |
+| TIA loop phase margin | at least 45 | 47.5 (ss_cold, 1.89 V) | 55.8 | 61.9 | deg | extracted | CI |
+| RGC booster loop phase margin | at least 45 | 92.6 (ff_cold) | 97.1 | 101.0 | deg | extracted | CI |
 | Offset loop phase margin | at least 45 | 88.2 (ss_hot) | 89.4 | 90.6 | deg | extracted | CI |
-| Settling after a supply ramp from zero | at most 50 | 22.4 | 26.7 | 33.6 (ff_hot) | us | extracted | CI |
-| Least VDS - VDSAT in the signal path, 0 to 500 uA | at least 50 | 65.9 (ss_cold, 1.71 V) | 221 | 309 | mV | extracted | CI |
-| Offset loop gain at 1 Hz | at least 5 | 196 (ff_hot) | 580 | 1401 | | extracted | CI |
-| Model bandwidth against the transistors | at most 10 | 0.88 | 1.61 | 3.26 (ff_cold) | % | model against extracted | CI |
-| Model bandwidth, `in` to the outputs | at least 300 | 333 (ss_hot) | 409 | 492 | MHz | model | CI |
-| LOS deassert level, rising PRBS7 amplitude | at most 10 | 3.58 | 5.30 | 7.88 (ff_hot) | uApp | schematic, TIA gain from extracted | CI |
-| LOS assert level, falling PRBS7 amplitude | at least 2 | 2.70 (ss_cold) | 3.98 | 5.91 | uApp | schematic, TIA gain from extracted | CI |
-| LOS hysteresis | 1 to 6 | 2.44 | 2.49 | 2.60 | dB | schematic, TIA gain from extracted | CI |
-| LOS deassert level, 30 mismatch samples at tt | at most 10 | 4.18 | | 5.86 | uApp | schematic | CI |
-| LOS assert level, 30 mismatch samples at tt | at least 2 | 2.96 | | 5.27 | uApp | schematic | CI |
-| LOS assert and deassert times, 10 and 500 uApp | at most 100 (goal 10) | 0.008 | 0.009, 0.35 | 2.09 (ss_hot, after 500 uApp) | us | model | LOS times |
+| Settling after a supply ramp from zero | at most 50 | 25.2 | 30.7 | 42.1 (ff_hot) | us | extracted | CI |
+| Least VDS - VDSAT in the signal path, 0 to 500 uA | at least 50 | 65.8 (ss_cold, 1.71 V) | 221 | 309 | mV | extracted | CI |
+| Offset loop gain at 1 Hz | at least 5 | 196 (ff_hot) | 580 | 1400 | | extracted | CI |
+| Model bandwidth against the transistors | at most 10 | 0.31 | 0.31 | 3.56 (ss_cold) | % | model against extracted | CI |
+| Model bandwidth, `in` to the outputs | at least 300 | 312 (ss_hot) | 420 | 542 | MHz | model | CI |
+| LOS deassert level, rising PRBS7 amplitude | at most 10 | 3.62 | 5.36 | 7.97 (ff_hot) | uApp | schematic, TIA gain from extracted | CI |
+| LOS assert level, falling PRBS7 amplitude | at least 2 | 2.75 (ss_cold) | 4.04 | 5.98 | uApp | schematic, TIA gain from extracted | CI |
+| LOS hysteresis | 1 to 6 | 2.40 | 2.46 | 2.58 | dB | schematic, TIA gain from extracted | CI |
+| LOS deassert level, 30 mismatch samples at tt | at most 10 | 3.90 | | 7.25 | uApp | schematic | CI |
+| LOS assert level, 30 mismatch samples at tt | at least 2 | 2.95 | | 5.20 | uApp | schematic | CI |
+| LOS assert and deassert times, 10 and 500 uApp | at most 100 (goal 10) | 0.008 | 0.009, 0.35 | 2.09 (ss_hot, after 500 uApp) | us | model | LOS times, before the supply-rejection change |
 | RGC input resistance at 1 MHz, block alone | at most 30 | 9.8 | 15.5 | 23.8 (ss_hot) | Ohm | extracted | CI, `rgc_core` (tt, ss_hot, ff_cold) |
-| Feedback amplifier open-loop gain at 1 MHz, block alone | at least 26 | 29.4 (ss_hot) | 30.0 | 30.0 | dB | extracted | CI, `rgc_core` (tt, ss_hot, ff_cold) |
+| Feedback amplifier open-loop gain at 1 MHz, block alone | at least 26 | 29.6 (ss_hot) | 30.3 | 30.3 | dB | extracted | CI, `rgc_core` (tt, ss_hot, ff_cold) |
 | DRC (KLayout and Magic), LVS of `rgc_input`, `fb_amp` and `rgc_pair` | clean, match | | | | | layout | CI, `rgc_core`, `rgc_pair` |
-| Sensitivity at a bit error ratio of 1e-12 (estimate) | | 5.39 (ss_cold) | 6.23 | 7.25 (ff_hot) | uApp | model ISI, `.noise` of extracted | long eyes |
+| Sensitivity at a bit error ratio of 1e-12 (estimate) | | 5.39 (ss_cold) | 6.23 | 7.25 (ff_hot) | uApp | model ISI, `.noise` of extracted | long eyes, before the supply pins |
 
 Every row is met. The stretch rows, which gate nothing, are missed: the bandwidth at
-ss_cold (426 MHz), ff_hot (409 MHz) and ss_hot (373 MHz), and the noise at tt (326 nA),
-ss_hot (360 nA), ff_cold (305 nA) and ff_hot (376 nA).
+ss_cold (433 MHz), ff_hot (448 MHz) and ss_hot (369 MHz), and the noise at tt (326 nA),
+ss_hot (345 nA), ff_cold (310 nA) and ff_hot (387 nA).
 The crossings of process and passives that CI leaves out (sf and fs, ss with low R and C,
 ff with high R and C) are in [crossings.md](crossings.md), from `make crossings` at
-8fe65ef, which has the same circuits. Every row is met there, with at worst 379 nA of
-noise, 372 MHz of bandwidth, 56 mV of headroom, 48.2 degrees of TIA margin and LOS
-levels of 8.26 uApp (deassert, ff at 1.71 V and 125 C) and 2.57 uApp (assert, ss at
-1.89 V and -40 C), except the stretch rows and the driver's slowest edge at ff, 1.71 V
-and 125 C, 260.3 ps at 10 uApp against 250.
+c739a15, which has the same circuits. Every row is met there, with at worst 397 nA of
+noise (ss with low R and C at 125 C and 1.89 V), 353 MHz of bandwidth, 56 mV of headroom,
+47.5 degrees of TIA margin, 49.9 us of settling and LOS levels of 8.38 uApp (deassert,
+ff at 1.71 V and 125 C) and 2.61 uApp (assert, ss at 1.89 V and -40 C), except the
+stretch rows, the driver's slowest edge at ff, 1.71 V and 125 C (260.2 ps at 10 uApp
+against 250) and the supply sensitivity at three crossings (0.259 to 0.295 uA/mV against
+0.25), which `signoff/pending` lists.
 
 ## Channel with the CML driver
 
@@ -181,7 +188,7 @@ reference current, so its swing follows the back-termination's resistor corner. 
 
 | Pin of `oshtia_chan` | Direction | Description |
 |---|---|---|
-| `in` | input | photodiode anode, as for `oshtia_rx` |
+| `in`, `pdbias` | input, output | photodiode anode and cathode supply, as for `oshtia_rx` |
 | `padp`, `padn` | output | CML data into 50 Ohm to `vdd` on the board (100 Ohm differential), back-terminated on chip; more light drives `padp` above `padn` |
 | `los` | output | loss of signal, as for `oshtia_rx`; it also squelches the pads |
 | `iref` | input | reference current, 50 uA into the pin |
@@ -207,23 +214,29 @@ are from the run named under Results.
 | Row | Limit | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Differential swing at the pads, 10 and 500 uApp | at least 300 | 325.9 (ff_cold) | 358.9, 356.7 | 392.8 | mVppd | schematic, converter levels from extracted | CI |
-| Data-dependent jitter at the pads | at most 0.2 | 0.0003 | 0.0006, 0.0025 | 0.0056 (ss_hot) | UI | schematic, converter levels from extracted | CI |
+| Data-dependent jitter at the pads | at most 0.2 | 0.0003 | 0.0006, 0.0024 | 0.0057 (ss_hot) | UI | schematic, converter levels from extracted | CI |
 | Bits wrong at the pads | 0 | 0 | 0 | 0 | bits | schematic, converter levels from extracted | CI |
 | 20 to 80 % rise at the pads, slowest | at most 250 | 87.5 | 134.7, 128.7 | 241.2 (ff_hot, 10 uApp) | ps | schematic, converter levels from extracted | CI |
 | 20 to 80 % fall at the pads, slowest | at most 250 | 87.3 | 134.6, 128.3 | 241.6 (ff_hot, 10 uApp) | ps | schematic, converter levels from extracted | CI |
 | Output resistance a side at 250 MHz, balanced and switched | 40 to 60 | 41.1 (ff_cold) | 49.0 to 50.8 | 59.7 (ss_hot) | Ohm | schematic | CI |
 | Input capacitance a side at 250 MHz, wiring included | at most 200 | 173.6 | 179.8 | 189.7 (ff_cold) | fF | schematic | CI |
 | Pad swing with `sq` high at 500 uApp | at most 20 | 8.1 | 8.6 | 9.4 (ss_hot) | mVppd | schematic | CI |
-| Supply power of `oshtia_chan` at 1.8 V and 27 C, 10 and 500 uApp | at most 28 | | 24.9, 25.5 | | mW | extracted | CI |
+| Supply power of `oshtia_chan` at 1.8 V and 27 C, 10 and 500 uApp | at most 28 | | 24.9, 25.9 | | mW | extracted | CI |
 | Bits wrong at the pads, whole channel, tt | 0 | | 0, 0 | | bits | extracted | CI |
-| Data-dependent jitter at the pads, whole channel, tt | at most 0.2 | | 0.038, 0.069 | | UI | extracted | CI |
+| Data-dependent jitter at the pads, whole channel, tt | at most 0.2 | | 0.029, 0.071 | | UI | extracted | CI |
+
+The edge rows hold with the first stage driven by sharp edges, as the `driver` bench
+drives it. In the whole channel at ff_hot and 10 uApp the slowest pad edge fails the
+250 ps limit, because the three stages do not limit 10 uApp there and pass the
+converter's slow edges on to the driver (`signoff/pending`). The `chan` bench runs at tt
+alone and prints no edges.
 
 Typ gives the figure at 10 uApp, then at 500 uApp. The channel's power counts the
 current that the far-end terminations feed into the pads. The sink's VDS - VDSAT, which
 gates nothing, is 256 mV at tt and 11 mV at ss_hot with the inputs balanced, and during
 the data at ss_hot it falls to -78 mV for about 170 ps at each crossing (design notes, CML
 driver). The channel's eye at tt and ff_hot is in [chan_eye.md](chan_eye.md), from
-`make chan-eye`.
+`make chan-eye` at 8fe65ef, before the supply-rejection change.
 
 ## Two channels
 
@@ -237,14 +250,14 @@ Each channel has its own reference current, LOS detector, driver and decoupling.
 | Pin of `oshtia_dual` | Direction | Description |
 |---|---|---|
 | `in1`, `in2` | input | photodiode anodes, one a channel |
+| `pdbias1`, `pdbias2` | output | photodiode cathode supplies, one a channel |
 | `padp1`, `padn1`, `padp2`, `padn2` | output | each channel's CML pads, as for `oshtia_chan` |
 | `los1`, `los2` | output | each channel's loss of signal |
 | `iref1`, `iref2` | input | each channel's reference current, 50 uA |
 | `vdd`, `vss` | supply, ground | shared by both channels, each behind its bond wire |
 
 The photocurrent of the single-ended TIA leaves the chip through `vss`, so the shared
-ground wire carries one channel's light into the other's input: through the other
-photodiode's capacitance to the board, and through the supply sensitivity. The figures
+ground wire can carry one channel's light into the other's input. The figures
 below are from the run named under Results at the five corners, simulated with the
 extracted pair and the other blocks as schematics. Substrate coupling is not simulated,
 because Magic extracts no substrate network, and neither are the wires' mutual inductance
@@ -252,28 +265,35 @@ or the pads' capacitance.
 
 | Figure (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| AC crosstalk, victim at 10 uApp's mean, aggressor at 500 uApp's, worst from 1 to 350 MHz (goal at most -30) | -49.1 | -48.3 | -49.5 | -46.3 | -49.1 |
-| Pair's coupling, TIAs and converters alone, worst from 1 to 500 MHz (row, at most -40) | -45.4 | -44.1 | -41.6 | -47.3 | -43.8 |
+| AC crosstalk, victim at 10 uApp's mean, aggressor at 500 uApp's, worst from 1 to 350 MHz (goal at most -30) | -71.1 | -61.7 | -66.7 | -72.4 | -65.4 |
+| Pair's coupling, TIAs and converters alone, worst from 1 to 500 MHz (row, at most -40) | -61.8 | -59.6 | -60.7 | -63.4 | -59.9 |
 
 Each figure is the victim's converter output (differential) from the other channel's
 light over its output from its own light, and the two directions agree within 0.01 dB.
 The input-referred supply sensitivity of one channel is the converter output per volt
-between `vdd` and `vss`, over the transimpedance at 50 MHz:
+between the chip's `vdd` and `vss`, with the board's supply driven behind its bond wire,
+over the transimpedance at 50 MHz. These figures are from the `ac` bench in the run named
+under Results:
 
 | Supply sensitivity (uA per mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 1 MHz | 0.83 | 0.72 | 0.77 | 0.90 | 0.92 |
-| 10 MHz | 0.93 | 0.80 | 0.82 | 1.10 | 1.08 |
-| 100 MHz | 0.92 | 0.79 | 0.81 | 1.08 | 1.07 |
-| 350 MHz | 1.23 | 1.22 | 1.34 | 0.93 | 1.37 |
-| most, 1 to 350 MHz | 1.23 | 1.22 | 1.34 | 1.11 | 1.37 |
+| 100 kHz | 0.140 | 0.124 | 0.133 | 0.120 | 0.149 |
+| 1 MHz | 0.094 | 0.102 | 0.064 | 0.132 | 0.122 |
+| 10 MHz | 0.039 | 0.089 | 0.024 | 0.038 | 0.013 |
+| 100 MHz | 0.090 | 0.158 | 0.107 | 0.069 | 0.027 |
+| 350 MHz | 0.065 | 0.135 | 0.101 | 0.112 | 0.236 |
+| most, 1 to 350 MHz (row, at most 0.25, goal 0.1) | 0.120 | 0.212 | 0.131 | 0.132 | 0.236 |
+
+They count on the photodiode's cathode on `pdbias`, which follows the chip's `vss` above
+3.2 MHz (design guide, Supply rejection).
 
 With channel 1 at 500 uApp on a PRBS7 that runs 64 bits behind channel 2's, channel 2 at
-10 uApp keeps every bit at tt and at ff_cold, the worst corner of the AC crosstalk, with
+10 uApp keeps every bit at tt and at ff_cold, then the worst corner of the AC crosstalk, with
 0.099 and 0.114 UI of jitter at its pads (0.038 and 0.052 UI for one channel alone at tt
 and ff_hot, [chan_eye.md](chan_eye.md)), and its `los` stays low. Dark, channel 2's `los`
 stays asserted while channel 1 runs at 500 uApp. These runs are `make dual-eye`
-([dual_eye.md](dual_eye.md)), outside CI.
+([dual_eye.md](dual_eye.md)) and `make chan-eye`, outside CI, both at 8fe65ef, before the
+supply-rejection change.
 
 ## Loss of signal
 
@@ -289,25 +309,26 @@ gives at that corner. They are taken from the CI run named under Results.
 
 | Corner | Deassert (uApp) | Assert (uApp) | Hysteresis (dB) | First stage (mVppd per uApp) | Supply current (uA) |
 |---|---|---|---|---|---|
-| tt | 5.30 | 3.98 | 2.49 | 14.2 | 132.8 |
-| ss_cold | 3.58 | 2.70 | 2.44 | 26.0 | 133.4 |
-| ss_hot | 3.79 | 2.81 | 2.60 | 22.9 | 124.6 |
-| ff_cold | 5.49 | 4.14 | 2.45 | 12.2 | 140.9 |
-| ff_hot | 7.88 | 5.91 | 2.50 | 8.1 | 130.6 |
+| tt | 5.36 | 4.04 | 2.46 | 14.0 | 132.8 |
+| ss_cold | 3.62 | 2.75 | 2.40 | 25.3 | 133.7 |
+| ss_hot | 3.86 | 2.87 | 2.58 | 22.1 | 124.6 |
+| ff_cold | 5.54 | 4.19 | 2.44 | 12.1 | 140.7 |
+| ff_hot | 7.97 | 5.98 | 2.49 | 8.0 | 130.6 |
 
-In 30 fixed-seed mismatch samples at tt the deassert level lies between 4.18 and
-5.86 uApp and the assert level between 2.96 and 5.27 uApp.
+In 30 fixed-seed mismatch samples at tt the deassert level lies between 3.90 and
+7.25 uApp and the assert level between 2.95 and 5.20 uApp.
 
 A transistor run long enough for the filter costs hours a corner, so the times come from
 the model, fitted at each corner from the `los` bench and the detector's own filter
-(`make los-times`, [los_times.md](los_times.md), commit 8fe65ef, with the supply pins). From the dark operating
+(`make los-times`, [los_times.md](los_times.md), commit 8fe65ef, with the supply pins but
+before the supply-rejection change). From the dark operating
 point the model deasserts within 0.027 us of 10 uApp arriving, and asserts 0.21 to
 0.60 us after 10 uApp stops and 1.1 to 2.1 us after 500 uApp stops, against the project's
 limit of 100 us (goal 10 us). One transistor step at tt (`make los-step`,
-[los_step.md](los_step.md), schematic) took 0.039 us to deassert and 0.138 us to assert.
+[los_step.md](los_step.md), schematic, at 8fe65ef) took 0.039 us to deassert and 0.138 us to assert.
 With seeded noise alone, sized from the `.noise` figure of the chain, `los` stayed asserted
 for 5 us at tt and ff_hot with no crossing (`make los-noise`, [los_noise.md](los_noise.md),
-schematic).
+schematic, at 8fe65ef).
 
 ## Sensitivity and long eyes
 
@@ -352,7 +373,7 @@ The plots are made by `make plots` (`tools/plots.py`) from fresh runs of the ben
 ones below were written at commit 77c3b00, before the LOS detector, the driver and the
 supply pins were added, and were not made again since. The detector loads the first limiting stage, after the converter output
 where the transimpedance, noise and MB curves are taken. Against the eye runs with the
-same circuits as 77c3b00, the CI run at tt moved the eye by at most 0.001 UI of jitter
+same circuits as 77c3b00, the CI run at 9bdf670 (with the LOS detector) at tt moved the eye by at most 0.001 UI of jitter
 and 1 mV of height and swing. Every curve is the transistor chain with the RGC core
 extracted, at tt unless the legend names ss_hot.
 

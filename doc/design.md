@@ -519,11 +519,11 @@ with the RGC core extracted:
 
 | Corner | `model_bw_mhz` | `chain_bw_mhz` | `bw_error_pct` | `model_lf_khz` | `chain_lf_khz` |
 |---|---|---|---|---|---|
-| tt | 408.5 | 404.0 | 1.12 | 489.5 | 495.0 |
-| ss_cold | 379.1 | 383.3 | 1.10 | 426.6 | 447.9 |
-| ss_hot | 332.4 | 336.7 | 1.29 | 380.5 | 371.6 |
-| ff_cold | 490.7 | 477.0 | 2.87 | 652.1 | 657.6 |
-| ff_hot | 360.2 | 350.4 | 2.80 | 589.5 | 593.1 |
+| tt | 419.7 | 418.3 | 0.31 | 474.4 | 476.9 |
+| ss_cold | 360.1 | 373.4 | 3.56 | 409.8 | 426.6 |
+| ss_hot | 311.9 | 319.9 | 2.49 | 362.8 | 352.0 |
+| ff_cold | 541.6 | 534.6 | 1.32 | 637.8 | 640.3 |
+| ff_hot | 388.4 | 380.8 | 1.99 | 575.9 | 577.1 |
 
 The LOS part is fitted last, because it leaves the figures above as they are. Its
 envelope stands for the detector's `filt` node, in volts of stage 1's differential output.
@@ -554,8 +554,8 @@ under "LOS times of the model", `make los-step` one light step of the transistor
 under "LOS step of the transistor detector", and `make los-noise` the seeded-noise run
 under "LOS with noise alone".
 
-The last records of all three were made at commit 8fe65ef, which has the circuits of the
-CI run named in the README (the supply pins and the decoupling among them). The fitted model met the goal of 10 us at every corner
+The last records of all three were made at commit 8fe65ef, with the supply pins and the
+decoupling but before the supply-rejection change. The fitted model met the goal of 10 us at every corner
 (model): at most 0.027 us to deassert and 0.60 us (ss_hot) to assert after 10 uApp, and
 2.09 us (ss_hot) to assert after 500 uApp. The transistor step at tt (schematic) took
 0.039 us to deassert and 0.138 us to assert, against 0.009 and 0.349 us for the model at
@@ -570,7 +570,7 @@ The locked row `model_bandwidth` holds `bw_error_pct` to 10 %. The project row `
 holds the model's own bandwidth to at least 300 MHz, so that a circuit fault that the fit
 takes into the model still shows. It is taken from `in` to the outputs, so it sits below the
 specification's `bandwidth` row at the converter output: at ss_hot the transistor chain
-reads 337 MHz there against 374 MHz at the converter, because the last stage's 1.05 kOhm
+reads 320 MHz there against 369 MHz at the converter, because the last stage's 1.05 kOhm
 output resistance and the 200 fF load add a pole near 500 MHz. One `model` run takes about
 65 s of CPU at tt here, 40 s of it in the LOS part, most of that in the block transient of
 `tools/los.tcl`.
@@ -606,11 +606,11 @@ lines say that it is a deliberate test bug, applied by signoff to a copy of the 
 
 In the run named under Results in the [README](../README.md#results), every fault turned
 its item failing (the `faults` check passed 3 of 3 in `signoff/oshtia.toml` and 1 of 1 in
-`signoff/rgc_core.toml`). There the LOS fault read 6.29 to 7.15 dB of hysteresis over the
+`signoff/rgc_core.toml`). There the LOS fault read 6.31 to 7.27 dB of hysteresis over the
 five corners.
 The first fault reaches the model because the fit reads the changed stage, and the
-model's own row fails with it (168.5 to 288.6 MHz over the corners). In that run the model
-also missed its agreement row, by 20 % at ss_hot.
+model's own row fails with it (151.5 to 297.7 MHz over the corners). In that run the model
+also missed its agreement row, by 12.8 to 17.2 % over the corners.
 
 ## Layout of the repository
 

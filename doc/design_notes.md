@@ -491,8 +491,11 @@ to cut it off again.
 
 **Edges at ff_hot and 10 uApp.** The last stage swings only about 555 mVpp single-ended
 there, so the pair switches slowly and the pads' slowest 20 to 80 % edge is 242 ps
-against 250. A wider pair would switch sooner but the input capacitance at ff_cold is
-already 190 fF against 200, so the pair stays at 112 um.
+against 250. This holds with the first stage driven by sharp edges, as in the `driver`
+bench, and in the whole channel at ff_hot and 10 uApp, where the stages do not limit and
+pass the converter's slow edges on, the slowest pad edge fails the 250 ps limit
+(`signoff/pending`). A wider pair would switch sooner but the input capacitance at
+ff_cold is already 190 fF against 200, so the pair stays at 112 um.
 
 **Output resistance.** Before the supply pins, the four 202 Ohm back-terminations a side
 gave 40.6 Ohm at ff_cold balanced and 59.8 Ohm at ss_hot switched, inside 40 to 60 Ohm
@@ -669,8 +672,10 @@ the most from 1 to 350 MHz in uA/mV.
 | 4. a two-pole ladder in place of the 250 Ohm | 0.12 | 0.21 | 0.13 | 0.11 | 0.24 |
 | as built: attempt 4 with RB at 110 kOhm and the photodiode filter at 500 Ohm and 100 pF | 0.120 | 0.212 | 0.131 | 0.132 | 0.236 |
 
-The last row is the CI run that the README names, where the figure is largest at 350 MHz at ff_hot and ss_cold and at 1 MHz at ff_cold (0.13,
-the residual of M3P's high-pass, below). The goal of 0.1 uA/mV is missed at every corner.
+The last row is the CI run that the README names, where the figure is largest at 350 MHz
+at ff_hot, between the printed frequencies at ss_cold (0.158 at 100 MHz, 0.135 at
+350 MHz) and at 1 MHz at ff_cold (0.13, the residual of M3P's high-pass, below). The goal
+of 0.1 uA/mV is missed at every corner.
 At the crossings (`doc/crossings.md`) the figure reaches 0.295 at ss, 1.89 V, -40 C, 0.268
 at ff, 1.71 V, 125 C and 0.259 at ff, 1.89 V, -40 C with high R and C, which
 `signoff/pending` lists: there the TIA's bandwidth (617 and 393 MHz) moves its roll-off
