@@ -162,13 +162,29 @@ planted faults.
 | `make` | rewrites the generated PRBS7 stimulus `benches/prbs7.inc` |
 
 With the RGC core extracted, the chain netlist holds about 770 device instances, one for
-each drawn finger. One `eye` transient takes about 1.5 minutes of CPU at a 50 ps step
-ceiling with KLU, against 7 minutes at the 10 ps ceiling it had before
-(`doc/design_notes.md`, Eye transient time), one `los` run about 80 s, one `driver` run
-about 70 s, one `chan` run (the whole channel with the pads) about 170 s and one `dual_ac`
-run 1.5 to 4.5 minutes. The run named under Results took 10 min 34 s of wall time from a
-fresh clone on this machine's eight cores with nothing beside it; `make signoff` runs the
-three configurations at once, so the pair's runs share the cores with the receiver's.
+each drawn finger. The `eye` transient runs at a 50 ps step ceiling with KLU, where it
+took 7 minutes at the 10 ps ceiling it had before (`doc/design_notes.md`, Eye transient
+time). The run named under Results took 10 min 34 s of wall time from a fresh clone on
+this machine's eight cores with nothing beside it, and the same run at f8db71a, which
+changed documents only, 11 min 18 s with the same figures; `make signoff` runs the three
+configurations at once, so the pair's runs share the cores with the receiver's. In the
+run at f8db71a each run of a bench took, from its first file to its last, under that
+load:
+
+| Bench | Runs | Seconds a run |
+|---|---|---|
+| `mb_sweep` | 5 | 118 to 190 |
+| `eye` | 10 | 55 to 91 |
+| `chan` | 2 | 73 to 96 |
+| `ripple` | 3 | 67 to 71 |
+| `driver` | 5 | 47 to 65 |
+| `dual_ac` (`rgc_pair`) | 5 | 28 to 72 |
+| `model` | 5 | 30 to 39 |
+| `loops` | 5 | 25 to 38 |
+| `startup` | 5 | 24 to 35 |
+| `los` (5 corners and 30 samples) | 35 | 22 to 31 |
+| `pair_coupling` (`rgc_pair`) | 5 | 14 to 19 |
+| `tia_loop`, `headroom`, `noise`, `ac`, `offset` | 10 to 35 each | 4 to 16 |
 The make targets outside CI ran together after the CI run at 099dfbe, so their times are
 longer than alone:
 `make chan-eye` 9 minutes, `make dual-eye` 15, `make los-times` 16, `make los-step` 15 and
